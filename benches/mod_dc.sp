@@ -54,13 +54,11 @@ xdut vinp vinn refp refn clk rst_n ibias dout vdd 0 modulator
 xldo dout 0 cparasitic c=10f
 
 * Some internal nodes of the kit flip-flops carry no capacitance, and Newton
-* fails there at clock edges ("timestep too small"), so cshunt adds 0.01 fF to
-* every node. At reltol 1e-3 the flip-flops flipped on solver error, so the run
-* keeps 1e-4. With second-order gear the run still stopped at rising clock
-* edges at typ and slow_cold (design notes, section 17), so the integration is
-* first order (maxord=1); the step is still held by the truncation error and
-* the 5 ns maximum. KLU is used here because this deck has no .noise analysis.
-.options method=gear reltol=1e-4 itl4=100 cshunt=1e-17 klu maxord=1
+* fails there at clock edges ("timestep too small"), so cshunt puts 1 fF on
+* every node, well below the estimated wire loads. At reltol 1e-3 held latches
+* flipped on solver error, so the run keeps 1e-4. KLU is used here because
+* this deck has no .noise analysis.
+.options method=gear reltol=1e-4 itl4=100 cshunt=1e-15 klu
 .tran 0.5n {tstop} 0 5n
 .save v(clk) v(dout) v(xdut.int_rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) i(vsup)
 
