@@ -44,6 +44,22 @@ def test_settling_bits_are_left_out():
     assert sinc2_mean(bits, settle=0) < 1.0
 
 
+# 48 bits of -1 then 144 of +1. Over these 192 bits the triangular window gives
+# 0.7448, a rectangular one 0.5, a window one bit late 0.7552 and one bit early
+# 0.7342, so the tolerance below tells each of them apart.
+ASYMMETRIC = np.concatenate([-np.ones(48), np.ones(144)])
+
+
+def test_asymmetric_stream_known_answer():
+    assert sinc2_mean(ASYMMETRIC, settle=0) == pytest.approx(0.7448, abs=1e-3)
+
+
+def test_settling_bits_mark_the_window_start():
+    bits = np.concatenate([np.ones(8), ASYMMETRIC])
+    assert sinc2_mean(bits, settle=8) == pytest.approx(0.7448, abs=1e-3)
+    assert sinc2_mean(-bits, settle=8) == pytest.approx(-0.7448, abs=1e-3)
+
+
 def test_window_is_triangular():
     weights = sinc2_window(7)
     assert list(weights) == [1, 2, 3, 4, 3, 2, 1]
@@ -148,6 +164,16 @@ def test_inverted_bitstream_is_caught(capsys, runs):
     code, found, _ = figures(capsys, runs / "mod_dc_inverted")
     assert code == 0
     assert found["mean_error_fs"] == pytest.approx(0.5, abs=0.002)
+
+
+def test_asymmetric_run(capsys, runs):
+    # dout changes 3 ns after each clock rise. Sampled at the rise it would
+    # read the previous bit (0.7342), and a window starting one cycle late
+    # would give 0.7552.
+    code, found, _ = figures(capsys, runs / "mod_dc_asymmetric")
+    assert code == 0
+    assert found["mean_fs"] == pytest.approx(0.7448, abs=1e-3)
+    assert found["cycles"] == 200
 
 
 def test_truncated_run_fails(capsys, runs):

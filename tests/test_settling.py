@@ -83,3 +83,10 @@ def test_step_run_gives_rc_settling_and_dip(capsys, steps):
 def test_step_run_without_hold_fails(capsys, steps):
     assert post_step.main(["--folder", str(steps / "int1_step_short"), "--vdd", "1.2"]) == 1
     assert "held for 1 us" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("case", ["int1_step_deep_p", "int1_step_deep_n"])
+def test_dip_takes_the_deeper_summing_node(capsys, steps, case):
+    assert post_step.main(["--folder", str(steps / case), "--vdd", "1.2"]) == 0
+    found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(found["sum_dip_v"]) == pytest.approx(0.15, rel=1e-6)
