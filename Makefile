@@ -19,6 +19,10 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 typ: all
+	@echo "mod_dc at typ: 222 clock cycles of the whole modulator on transistors,"
+	@echo "about 50 minutes on one thread. The figures print at the end and stay in"
+	@echo "build/signoff/modulator/spec/table.md, the run log in"
+	@echo "build/signoff/modulator/spec/mod_dc/typ/run.log."
 	signoff sim signoff/modulator.toml mod_dc --corner typ
 
 signoff: all
