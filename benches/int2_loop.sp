@@ -1,6 +1,6 @@
-int2_loop: OTA2 differential loop gain in the integrator-2 feedback, p1 and p2 states
+int2_loop: OTA2 differential loop gain in the second integrator, p1, p2 and reset
 * ==============================================================================
-* int2_loop.sp        OTA2 phase margin in its integrator feedback
+* int2_loop.sp        OTA2 phase margin in the product integrator network
 * ==============================================================================
 
 .include ../ip/integrator2.spice
@@ -8,15 +8,16 @@ int2_loop: OTA2 differential loop gain in the integrator-2 feedback, p1 and p2 s
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
 * ------------------------------------------------------------------------------
+
 vsup   vdd   0     {vdd}
 iref   vdd   ibias 10u
 xbias  ibias vcmo vcmi ib1 ib2 vdd 0 bias
 xld1   ib1   ib1   vdd   vdd  sg13_lv_pmos w=20u l=0.5u ng=4  $ OTA1 diode stand-in
 
 vrefp  refps 0     0.85
-rrefp  refps refp  100
+rrefp  refps refp  50
 vrefn  refns 0     0.35
-rrefn  refns refn  100
+rrefn  refns refn  50
 
 * first integrator outputs held at their common mode through an output resistance
 ey1p   y1ps  0     vcmo  0  1
@@ -24,30 +25,45 @@ ry1p   y1ps  y1p   1k
 ey1n   y1ns  0     vcmo  0  1
 ry1n   y1ns  y1n   1k
 
-* ------------------------------------------------------------------------------
-* Static phases, altered per state
-* ------------------------------------------------------------------------------
-vp1    p1    0     0
-vp1b   p1b   0     {vdd}
-vp1d   p1d   0     0
-vp1db  p1db  0     {vdd}
-vp2    p2    0     {vdd}
-vp2b   p2b   0     0
-vp2d   p2d   0     {vdd}
-vp2db  p2db  0     0
-vdh    dac_hi   0  {vdd}
-vdhb   dac_hi_b 0  0
-vdl    dac_lo   0  0
-vdlb   dac_lo_b 0  {vdd}
-vrst   int_rst   0 0
-vrstb  int_rst_b 0 {vdd}
+* top-level wire loads of the modulator
+xwy1p  y1p   0     cparasitic c=30f
+xwy1n  y1n   0     cparasitic c=30f
+xwy2p  outp  0     cparasitic c=20f
+xwy2n  outn  0     cparasitic c=20f
+xwrp   refp  0     cparasitic c=50f
+xwrn   refn  0     cparasitic c=50f
+xwq    q     0     cparasitic c=10f
 
 * ------------------------------------------------------------------------------
-* Integrator network, probes and OTA2
+* Static phases, set per state in the control section
 * ------------------------------------------------------------------------------
+
+vp1    p1        0 0
+vp1b   p1b       0 0
+vp1d   p1d       0 0
+vp1db  p1db      0 0
+vp2    p2        0 0
+vp2b   p2b       0 0
+vp2d   p2d       0 0
+vp2db  p2db      0 0
+vdh    dac_hi    0 0
+vdhb   dac_hi_b  0 0
+vdl    dac_lo    0 0
+vdlb   dac_lo_b  0 0
+vrst   int_rst   0 0
+vrstb  int_rst_b 0 0
+
+* The comparator is held in its reset phase. Evaluating with balanced inputs,
+* the operating point lands on the latch's metastable point.
+vclk   clkc      0 0
+
+* ------------------------------------------------------------------------------
+* Second integrator, broken between its network and OTA2
+* ------------------------------------------------------------------------------
+
 xnet   y1p y1n refp refn outp outn fsp fsn vcmi vcmo p1 p1b p1d p1db p2 p2b
 +      p2d p2db dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
-+      integrator2_network
++      int2_net
 
 * Tian probes, differential: v(g) - v(f) = vz, iz into g
 vzp    gsp   fsp   dc 0 ac 0
@@ -57,9 +73,8 @@ izn    0     gsn   dc 0 ac 0 180
 
 xota   gsp gsn outp outn vcmo ib2 p1 p1b p2 p2b vdd 0 ota2
 
-* comparator input load
-ccmpp  outp  0     20f
-ccmpn  outn  0     20f
+* comparator on the outputs
+xcmp   outp  outn  clkc  q     qb    vdd   0     comparator
 
 * ------------------------------------------------------------------------------
 * Bench-only DC paths
@@ -67,7 +82,10 @@ ccmpn  outn  0     20f
 * The summing nodes and the CMFB node float in a static state. 1e15 H puts
 * the corner below 0.01 Hz on a few hundred fF. The CMFB node (reached by its
 * flattened name) is held at the switched loop's steady state,
-* vbnref + output common mode - vcmo.
+* vbnref + output common mode - vcmo. A converged operating point leaves no
+* voltage across an inductor, so the check below also catches a transient
+* fallback.
+
 lsp    fsp   vcmi  1e15
 lsn    fsn   vcmi  1e15
 ecm    vcmfbdc 0   vol='v(xota.vbnref) + 0.5*(v(outp)+v(outn)) - v(vcmo)'
@@ -75,87 +93,121 @@ lcm    vcmfbdc xota.vcmfb 1e15
 
 .control
 
-* state p2: Cs2 and Cd2 on the summing nodes, dac_hi
+* The supply is read from the first operating point, because a phase source
+* altered to {vdd} here would take 0.
 op
 let vv = v(vdd)
 set vsup = "$&vv"
-let err = 1e3*max(abs(v(fsp)-v(vcmi)), abs(v(fsn)-v(vcmi)))
-let ocm = 1e3*(0.5*(v(outp)+v(outn)) - v(vcmo))
-set err_p2 = "$&err"
-set ocm_p2 = "$&ocm"
-alter vzp acmag=1
-alter vzn acmag=1
-ac dec 20 1k 10g
-let tv = -(v(fsp)-v(fsn))/(v(gsp)-v(gsn))
-alter vzp acmag=0
-alter vzn acmag=0
-alter izp acmag=1
-alter izn acmag=1
-ac dec 20 1k 10g
-let idf = 0.5*(i(vzp)-i(vzn))
-let ti = idf/(1-idf)
-let tl = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-meas ac ugf when tdb=0 fall=1
-meas ac phu find tph at=ugf
-let pm = 180 + phu
-let ugfm = ugf/1e6
-set pm_p2 = "$&pm"
-set ugf_p2 = "$&ugfm"
-alter izp acmag=0
-alter izn acmag=0
+set operr = 0
 
-* state p1: Cs2 and Cd2 off the summing nodes, dac selects low
-alter vp1 dc=$vsup
-alter vp1b dc=0
-alter vp1d dc=$vsup
-alter vp1db dc=0
-alter vp2 dc=0
-alter vp2b dc=$vsup
-alter vp2d dc=0
-alter vp2db dc=$vsup
-alter vdh dc=0
-alter vdhb dc=$vsup
-op
-let err = 1e3*max(abs(v(fsp)-v(vcmi)), abs(v(fsn)-v(vcmi)))
-let ocm = 1e3*(0.5*(v(outp)+v(outn)) - v(vcmo))
-set err_p1 = "$&err"
-set ocm_p1 = "$&ocm"
-alter vzp acmag=1
-alter vzn acmag=1
-ac dec 20 1k 10g
-let tv = -(v(fsp)-v(fsn))/(v(gsp)-v(gsn))
-alter vzp acmag=0
-alter vzn acmag=0
-alter izp acmag=1
-alter izn acmag=1
-ac dec 20 1k 10g
-let idf = 0.5*(i(vzp)-i(vzn))
-let ti = idf/(1-idf)
-let tl = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-meas ac ugf when tdb=0 fall=1
-meas ac phu find tph at=ugf
-let pm = 180 + phu
-let ugfm = ugf/1e6
-set pm_p1 = "$&pm"
-set ugf_p1 = "$&ugfm"
+* States: 2 is p2 with dac_hi, 1 is p1, 0 is reset held in p1.
+foreach state 2 1 0
+  if $state = 2
+    set name = p2
+    alter vp1   dc = 0
+    alter vp1b  dc = $vsup
+    alter vp1d  dc = 0
+    alter vp1db dc = $vsup
+    alter vp2   dc = $vsup
+    alter vp2b  dc = 0
+    alter vp2d  dc = $vsup
+    alter vp2db dc = 0
+    alter vdh   dc = $vsup
+    alter vdhb  dc = 0
+    alter vdl   dc = 0
+    alter vdlb  dc = $vsup
+    alter vrst  dc = 0
+    alter vrstb dc = $vsup
+  else
+    set name = p1
+    alter vp1   dc = $vsup
+    alter vp1b  dc = 0
+    alter vp1d  dc = $vsup
+    alter vp1db dc = 0
+    alter vp2   dc = 0
+    alter vp2b  dc = $vsup
+    alter vp2d  dc = 0
+    alter vp2db dc = $vsup
+    alter vdh   dc = 0
+    alter vdhb  dc = $vsup
+    alter vdl   dc = 0
+    alter vdlb  dc = $vsup
+    alter vrst  dc = 0
+    alter vrstb dc = $vsup
+  end
+  if $state = 0
+    set name = reset
+    alter vrst  dc = $vsup
+    alter vrstb dc = 0
+  end
 
-* results
-let pm_p1_deg = $pm_p1
-let pm_p2_deg = $pm_p2
-let ugf_p1_mhz = $ugf_p1
-let ugf_p2_mhz = $ugf_p2
-let out_cm_p1_mv = $ocm_p1
-let out_cm_p2_mv = $ocm_p2
-let op_error_mv = max($err_p1, $err_p2)
-let pm_deg = min(pm_p1_deg, pm_p2_deg)
-print pm_p1_deg pm_p2_deg
-print ugf_p1_mhz ugf_p2_mhz
-print out_cm_p1_mv out_cm_p2_mv
-print op_error_mv
-print pm_deg
+  * operating point
+  op
+  let err = 1e3*max(max(abs(v(fsp)-v(vcmi)), abs(v(fsn)-v(vcmi))), abs(v(xota.vcmfb)-v(vcmfbdc)))
+  let errs = max(err, $operr)
+  set operr = "$&errs"
+  let vsp = v(fsp)
+  let vsn = v(fsn)
+  let vop = v(outp)
+  let von = v(outn)
+  let ocm = 1e3*(0.5*(v(outp)+v(outn)) - v(vcmo))
+  echo "op_sump_{$name}_v = $&vsp"
+  echo "op_sumn_{$name}_v = $&vsn"
+  echo "op_outp_{$name}_v = $&vop"
+  echo "op_outn_{$name}_v = $&von"
+  echo "op_error_{$name}_mv = $&err"
+  echo "out_cm_{$name}_mv = $&ocm"
+
+  * Tian double injection, voltage then current
+  alter izp acmag=0
+  alter izn acmag=0
+  alter vzp acmag=1
+  alter vzn acmag=1
+  ac dec 20 1k 10g
+  let tv = -(v(fsp)-v(fsn))/(v(gsp)-v(gsn))
+  set injv = $curplot
+  alter vzp acmag=0
+  alter vzn acmag=0
+  alter izp acmag=1
+  alter izn acmag=1
+  ac dec 20 1k 10g
+  let idf = 0.5*(i(vzp)-i(vzn))
+  let ti = idf/(1-idf)
+  let tl = ({$injv}.tv*ti - 1)/({$injv}.tv + ti + 2)
+  let tdb = db(tl)
+  let tph = 180/pi*cph(tl)
+  let gmax = vecmax(tdb)
+  let glow = tdb[0]
+  echo "loop_gain_{$name}_db = $&glow"
+  echo "loop_gain_max_{$name}_db = $&gmax"
+
+  * A loop gain below 0 dB at every frequency has no crossing to measure.
+  * That is expected in reset, with the outputs shorted, and is a failure in
+  * p1 or p2, where the margin is then reported as 0.
+  if gmax > 0
+    meas ac ugf when tdb=0 fall=1
+    meas ac phase find tph when tdb=0 fall=1
+    meas ac phasel find tph when tdb=0 fall=last
+    let pm = min(180+phase, 180+phasel)
+    let ugfm = ugf/1e6
+    set pm_{$name} = "$&pm"
+    echo "pm_{$name}_deg = $&pm"
+    echo "ugf_{$name}_mhz = $&ugfm"
+  else
+    if $state = 0
+      set pm_{$name} = 180
+    else
+      set pm_{$name} = 0
+    end
+    echo "loop gain in $name below 0 dB at every frequency"
+  end
+  alter izp acmag=0
+  alter izn acmag=0
+end
+
+* summary
+let pmmin = min(min($pm_p1, $pm_p2), $pm_reset)
+echo "op_error_mv = $operr"
+echo "pm_deg = $&pmmin"
 .endc
 .end

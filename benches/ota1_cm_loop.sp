@@ -1,7 +1,10 @@
-ota1_cm_loop: OTA1 common-mode loop margins in the first integrator
+ota1_cm_loop: OTA1 common-mode loop margins in the first integrator, p1, p2 and reset
 * ==============================================================================
 * ota1_cm_loop.sp          OTA1 output and first-stage CM loop margins
 * ==============================================================================
+
+.include ../ip/integrator1.spice
+.include ../ip/integrator2.spice
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
@@ -16,11 +19,6 @@ vcmo0 vcmo0 0     {vdd/2}
 rcmo  vcmo0 vcmo  2k
 xccmo vcmo  0     cap_cmim w=60u l=60u
 
-* bias pin sink, cascode mirror output impedance
-ib1   ib1   0     10u
-rib1  ib1   0     20meg
-cib1  ib1   0     50f
-
 vrefp refp0 0     0.85
 rrefp refp0 refp  50
 vrefn refn0 0     0.35
@@ -31,312 +29,319 @@ rinp  vinp0 vinp  10k
 vinn  vinn0 0     0.6
 rinn  vinn0 vinn  10k
 
-* ------------------------------------------------------------------------------
-* Phase levels, static (set per state in the control section)
-* ------------------------------------------------------------------------------
-
-vp1   p1    0     0
-vp1b  p1b   0     0
-vp2   p2    0     0
-vp2b  p2b   0     0
-vdh   dh    0     0
-vdhb  dhb   0     0
-vdl   dl    0     0
-vdlb  dlb   0     0
-vrst  rst   0     0
-vrstb rstb  0     0
+xwrp  refp  0     cparasitic c=50f
+xwrn  refn  0     cparasitic c=50f
 
 * ------------------------------------------------------------------------------
-* First integrator network around OTA1
+* Static phases, set per state in the control section
 * ------------------------------------------------------------------------------
 
-.subckt int1_net yp yn sump sumn vinp vinn refp refn vcmi vcmo p1 p1b p2 p2b dh dhb dl dlb rst rstb vdd vss
+vp1   p1        0 0
+vp1b  p1b       0 0
+vp1d  p1d       0 0
+vp1db p1db      0 0
+vp2   p2        0 0
+vp2b  p2b       0 0
+vp2d  p2d       0 0
+vp2db p2db      0 0
+vdh   dac_hi    0 0
+vdhb  dac_hi_b  0 0
+vdl   dac_lo    0 0
+vdlb  dac_lo_b  0 0
+vrst  int_rst   0 0
+vrstb int_rst_b 0 0
 
-* p side, vinp path ends on the OTA inn
-xsinp vinp  cslp  p1  p1b  vdd vss tgate wn=2u wp=4u l=0.13u
-xsdhp refp  cslp  dh  dhb  vdd vss tgate wn=2u wp=4u l=0.13u
-xsdlp refn  cslp  dl  dlb  vdd vss tgate wn=2u wp=4u l=0.13u
-xcs1p csrp  cslp  cap_cmim w=36.5u l=36.5u
-xsvgp csrp  vcmi  p1  p1b  vdd vss tgate wn=2u wp=4u l=0.13u
-xssmp csrp  sumn  p2  p2b  vdd vss tgate wn=2u wp=4u l=0.13u
-xci1p sumn  yp    cap_cmim w=73u l=73u
-xrsgp sumn  vcmi  rst rstb vdd vss tgate wn=1u wp=2u l=0.13u
-
-* n side
-xsinn vinn  csln  p1  p1b  vdd vss tgate wn=2u wp=4u l=0.13u
-xsdhn refn  csln  dh  dhb  vdd vss tgate wn=2u wp=4u l=0.13u
-xsdln refp  csln  dl  dlb  vdd vss tgate wn=2u wp=4u l=0.13u
-xcs1n csrn  csln  cap_cmim w=36.5u l=36.5u
-xsvgn csrn  vcmi  p1  p1b  vdd vss tgate wn=2u wp=4u l=0.13u
-xssmn csrn  sump  p2  p2b  vdd vss tgate wn=2u wp=4u l=0.13u
-xci1n sump  yn    cap_cmim w=73u l=73u
-xrsgn sump  vcmi  rst rstb vdd vss tgate wn=1u wp=2u l=0.13u
-
-* output short in reset
-xrso  yp    yn    rst rstb vdd vss tgate wn=1u wp=2u l=0.13u
-
-* summing node paths to vcmi, bench only, resonant near 0.1 Hz with 2 pF
-lsump sump  vcmi  1T
-lsumn sumn  vcmi  1T
-
-* estimated wire loads
-xwsp  sump  vss   cparasitic c=15f
-xwsn  sumn  vss   cparasitic c=15f
-xwcp  cslp  vss   cparasitic c=10f
-xwcn  csln  vss   cparasitic c=10f
-
-* integrator 2 input, Cs2 sampled in p1, shorted to vcmo in p2
-xs2ip yp    c2lp  p1  p1b  vdd vss tgate wn=1u wp=2u l=0.13u
-xs2sp c2lp  vcmo  p2  p2b  vdd vss tgate wn=1u wp=2u l=0.13u
-xcs2p c2rp  c2lp  cap_cmim w=18.3u l=18.3u
-xs2vp c2rp  vcmi  p1  p1b  vdd vss tgate wn=1u wp=2u l=0.13u
-xs2gp c2rp  s2p   p2  p2b  vdd vss tgate wn=1u wp=2u l=0.13u
-xs2in yn    c2ln  p1  p1b  vdd vss tgate wn=1u wp=2u l=0.13u
-xs2sn c2ln  vcmo  p2  p2b  vdd vss tgate wn=1u wp=2u l=0.13u
-xcs2n c2rn  c2ln  cap_cmim w=18.3u l=18.3u
-xs2vn c2rn  vcmi  p1  p1b  vdd vss tgate wn=1u wp=2u l=0.13u
-xs2gn c2rn  s2n   p2  p2b  vdd vss tgate wn=1u wp=2u l=0.13u
-
-* OTA2 summing nodes stand in as Ci2 to an AC ground
-xci2p s2p   vcmo  cap_cmim w=25.8u l=25.8u
-xci2n s2n   vcmo  cap_cmim w=25.8u l=25.8u
-ls2p  s2p   vcmi  1T
-ls2n  s2n   vcmi  1T
-xwop  yp    vss   cparasitic c=20f
-xwon  yn    vss   cparasitic c=20f
-
-.ends int1_net
+* The comparators are held in their reset phase. Evaluating with balanced
+* inputs, the operating point lands on the latch's metastable point.
+vclk  clkc      0 0
 
 * ------------------------------------------------------------------------------
-* Output common-mode loop, broken at the averaged output (vavg)
+* Copy a: output common-mode loop, broken at the averaged output
 * ------------------------------------------------------------------------------
-* The OTA1 sub-blocks are instantiated apart. The probe sits between the
-* resistive averager (vavgd, driver side) and the CMFB2 pair gates (vavgl).
+* OTA1 is built from its two sub-blocks. The probe sits between the resistive
+* averager (vavgd, driver side) and the CMFB2 pair gates (vavgl).
 
-xneta yp    yn    sump  sumn  vinp  vinn  refp refn vcmi vcmo p1 p1b p2 p2b dh dhb dl dlb rst rstb vdd 0 int1_net
-xampa sump  sumn  yp    yn    vcmo  ib1   vc1o  x1po x1no vrepo vavgd vavgl vdd 0 ota1_amp
-xcmfa x1po  x1no  vrepo vc1o  ib1   vdd   0     ota1_cmfb1
+ib1a  ib1a  0     10u
+rib1a ib1a  0     20meg
+cib1a ib1a  0     50f
+xneta vinp vinn refp refn yap yan sap san vcmi
++     p1 p1b p1d p1db p2 p2b dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
++     int1_net
+xampa sap   san   yap   yan   vcmo  ib1a  vc1o  x1po  x1no  vrepo vavgd vavgl vdd 0 ota1_amp
+xcmfa x1po  x1no  vrepo vc1o  ib1a  vdd   0     ota1_cmfb1
+xwvca vc1o  0     cparasitic c=10f
 vtp   vavgl vavgd dc 0 ac 1
 itp   0     vavgd dc 0 ac 0
 
 * ------------------------------------------------------------------------------
-* First-stage common-mode loop, broken at the load gates (vc1)
+* Copy b: first-stage common-mode loop, broken at the load gates
 * ------------------------------------------------------------------------------
-* A second copy of the integrator with the two OTA1 sub-blocks instantiated
-* apart, so that the probe can sit between the CMFB1 output (vc1c) and the
-* first-stage load gates (vc1a). Its own bias sink matches ib1.
+* The probe sits between the CMFB1 output (vc1c) and the first-stage load
+* gates (vc1a).
 
 ib1b  ib1b  0     10u
 rib1b ib1b  0     20meg
 cib1b ib1b  0     50f
-xnetb ybp   ybn   sbp   sbn   vinp  vinn  refp refn vcmi vcmo p1 p1b p2 p2b dh dhb dl dlb rst rstb vdd 0 int1_net
-xampb sbp   sbn   ybp   ybn   vcmo  ib1b  vc1a  x1p  x1n  vrep vavgb vavgb vdd 0 ota1_amp
+xnetb vinp vinn refp refn ybp ybn sbp sbn vcmi
++     p1 p1b p1d p1db p2 p2b dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
++     int1_net
+xampb sbp   sbn   ybp   ybn   vcmo  ib1b  vc1a  x1p   x1n   vrep  vavgb vavgb vdd 0 ota1_amp
 xcmfb x1p   x1n   vrep  vc1c  ib1b  vdd   0     ota1_cmfb1
+xwvcb vc1c  0     cparasitic c=10f
 vt1   vc1a  vc1c  dc 0 ac 0
 it1   0     vc1c  dc 0 ac 0
 
 * ------------------------------------------------------------------------------
-* Whole cell in a third copy, to check that the split copies match it
+* Copy c: the whole integrator, to check that the split copies match it
 * ------------------------------------------------------------------------------
 
 ib1c  ib1c  0     10u
 rib1c ib1c  0     20meg
 cib1c ib1c  0     50f
-xnetc ycp   ycn   scp   scn   vinp  vinn  refp refn vcmi vcmo p1 p1b p2 p2b dh dhb dl dlb rst rstb vdd 0 int1_net
-xdut  scp   scn   ycp   ycn   vcmo  ib1c  vdd  0    ota1
+xintc vinp vinn refp refn ycp ycn vcmi vcmo ib1c
++     p1 p1b p1d p1db p2 p2b dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
++     integrator1
+
+* ------------------------------------------------------------------------------
+* Next stages of each copy, with the top-level wire loads
+* ------------------------------------------------------------------------------
+
+ib2a  ib2a  0     10u
+rib2a ib2a  0     20meg
+cib2a ib2a  0     50f
+xint2a yap yan refp refn y2ap y2an vcmi vcmo ib2a
++      p1 p1b p1d p1db p2 p2b p2d p2db dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
++      integrator2
+xcmpa y2ap  y2an  clkc  qa    qba   vdd   0     comparator
+
+ib2b  ib2b  0     10u
+rib2b ib2b  0     20meg
+cib2b ib2b  0     50f
+xint2b ybp ybn refp refn y2bp y2bn vcmi vcmo ib2b
++      p1 p1b p1d p1db p2 p2b p2d p2db dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
++      integrator2
+xcmpb y2bp  y2bn  clkc  qb1   qbb   vdd   0     comparator
+
+ib2c  ib2c  0     10u
+rib2c ib2c  0     20meg
+cib2c ib2c  0     50f
+xint2c ycp ycn refp refn y2cp y2cn vcmi vcmo ib2c
++      p1 p1b p1d p1db p2 p2b p2d p2db dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
++      integrator2
+xcmpc y2cp  y2cn  clkc  qc    qbc   vdd   0     comparator
+
+xwyap yap   0     cparasitic c=30f
+xwyan yan   0     cparasitic c=30f
+xwybp ybp   0     cparasitic c=30f
+xwybn ybn   0     cparasitic c=30f
+xwycp ycp   0     cparasitic c=30f
+xwycn ycn   0     cparasitic c=30f
+xwzap y2ap  0     cparasitic c=20f
+xwzan y2an  0     cparasitic c=20f
+xwzbp y2bp  0     cparasitic c=20f
+xwzbn y2bn  0     cparasitic c=20f
+xwzcp y2cp  0     cparasitic c=20f
+xwzcn y2cn  0     cparasitic c=20f
+xwqa  qa    0     cparasitic c=10f
+xwqb  qb1   0     cparasitic c=10f
+xwqc  qc    0     cparasitic c=10f
+
+* ------------------------------------------------------------------------------
+* Bench-only DC paths
+* ------------------------------------------------------------------------------
+* Summing nodes to vcmi, and each second-integrator CMFB node to its switched
+* loop's steady state (vbnref + output common mode - vcmo). A converged
+* operating point leaves no voltage across an inductor, so the check below
+* also catches a transient fallback.
+
+lsap  sap   vcmi  1T
+lsan  san   vcmi  1T
+lsbp  sbp   vcmi  1T
+lsbn  sbn   vcmi  1T
+lscp  xintc.sump vcmi 1T
+lscn  xintc.sumn vcmi 1T
+
+ls2ap xint2a.sump vcmi 1e15
+ls2an xint2a.sumn vcmi 1e15
+ls2bp xint2b.sump vcmi 1e15
+ls2bn xint2b.sumn vcmi 1e15
+ls2cp xint2c.sump vcmi 1e15
+ls2cn xint2c.sumn vcmi 1e15
+ecma  cmadc 0     vol='v(xint2a.xota.vbnref) + 0.5*(v(y2ap)+v(y2an)) - v(vcmo)'
+lcma  cmadc xint2a.xota.vcmfb 1e15
+ecmb  cmbdc 0     vol='v(xint2b.xota.vbnref) + 0.5*(v(y2bp)+v(y2bn)) - v(vcmo)'
+lcmb  cmbdc xint2b.xota.vcmfb 1e15
+ecmc  cmcdc 0     vol='v(xint2c.xota.vbnref) + 0.5*(v(y2cp)+v(y2cn)) - v(vcmo)'
+lcmc  cmcdc xint2c.xota.vcmfb 1e15
 
 .control
 set noaskquit
 
-* Each probe runs twice, voltage then current injection. With V on the loop
-* side and I flowing into it, Q = 2 (I1 V2 - V1 I2) + V1 + I2 and the loop
-* gain is T = (1 - Q) / Q (Tian's double injection, exact for a bilateral
-* break).
+* The supply is read from the first operating point, because a phase source
+* altered to {vdd} here would take 0.
 op
 let vh = v(vdd)
-set vh = $&vh
+set vh = "$&vh"
+set operr = 0
+set splitmax = 0
 
-* p2
-alter vp1   dc = 0
-alter vp1b  dc = $vh
-alter vp2   dc = $vh
-alter vp2b  dc = 0
-alter vdh   dc = $vh
-alter vdhb  dc = 0
-alter vdl   dc = 0
-alter vdlb  dc = $vh
-alter vrst  dc = 0
-alter vrstb dc = $vh
-op
-let split = 1e3*max(max(abs(v(yp)-v(ycp)), abs(v(yn)-v(ycn))), max(abs(v(ybp)-v(ycp)), abs(v(ybn)-v(ycn))))
-echo "p2: split copies differ from the cell by $&split mV"
+* States: 2 is p2 with dac_hi, 1 is p1, 0 is reset held in p1.
+foreach state 2 1 0
+  if $state = 2
+    set name = p2
+    alter vp1   dc = 0
+    alter vp1b  dc = $vh
+    alter vp1d  dc = 0
+    alter vp1db dc = $vh
+    alter vp2   dc = $vh
+    alter vp2b  dc = 0
+    alter vp2d  dc = $vh
+    alter vp2db dc = 0
+    alter vdh   dc = $vh
+    alter vdhb  dc = 0
+    alter vdl   dc = 0
+    alter vdlb  dc = $vh
+    alter vrst  dc = 0
+    alter vrstb dc = $vh
+  else
+    set name = p1
+    alter vp1   dc = $vh
+    alter vp1b  dc = 0
+    alter vp1d  dc = $vh
+    alter vp1db dc = 0
+    alter vp2   dc = 0
+    alter vp2b  dc = $vh
+    alter vp2d  dc = 0
+    alter vp2db dc = $vh
+    alter vdh   dc = 0
+    alter vdhb  dc = $vh
+    alter vdl   dc = 0
+    alter vdlb  dc = $vh
+    alter vrst  dc = 0
+    alter vrstb dc = $vh
+  end
+  if $state = 0
+    set name = reset
+    alter vrst  dc = $vh
+    alter vrstb dc = 0
+  end
 
-* output common-mode loop
-alter vt1 acmag = 0
-alter it1 acmag = 0
-alter itp acmag = 0
-alter vtp acmag = 1
-ac dec 40 100 2g
-set injv = $curplot
-alter vtp acmag = 0
-alter itp acmag = 1
-ac dec 40 100 2g
-let v1 = {$injv}.vavgl
-let i1 = -{$injv}.vtp#branch
-let v2 = vavgl
-let i2 = -vtp#branch
-let q = 2*(i1*v2-v1*i2)+v1+i2
-let tdb = db((1-q)/q)
-let tph = 180/pi*cph((1-q)/q)
-meas ac ugf when tdb=0 fall=1
-meas ac phase find tph when tdb=0 fall=1
-meas ac gain find tdb at=100
-let pm = 180+phase
-set pmo_p2 = $&pm
-echo "pm_outcm_p2_deg = $&pm"
-echo "gain_outcm_p2_db = $&gain"
+  * operating point
+  op
+  let e1 = max(max(abs(v(sap)-v(vcmi)), abs(v(san)-v(vcmi))), max(abs(v(sbp)-v(vcmi)), abs(v(sbn)-v(vcmi))))
+  let e2 = max(abs(v(xintc.sump)-v(vcmi)), abs(v(xintc.sumn)-v(vcmi)))
+  let e3 = max(max(abs(v(xint2a.sump)-v(vcmi)), abs(v(xint2a.sumn)-v(vcmi))), abs(v(xint2a.xota.vcmfb)-v(cmadc)))
+  let e4 = max(max(abs(v(xint2b.sump)-v(vcmi)), abs(v(xint2b.sumn)-v(vcmi))), abs(v(xint2b.xota.vcmfb)-v(cmbdc)))
+  let e5 = max(max(abs(v(xint2c.sump)-v(vcmi)), abs(v(xint2c.sumn)-v(vcmi))), abs(v(xint2c.xota.vcmfb)-v(cmcdc)))
+  let err = 1e3*max(max(max(e1, e2), max(e3, e4)), e5)
+  let errs = max(err, $operr)
+  set operr = "$&errs"
+  let split = 1e3*max(max(abs(v(yap)-v(ycp)), abs(v(yan)-v(ycn))), max(abs(v(ybp)-v(ycp)), abs(v(ybn)-v(ycn))))
+  let splits = max(split, $splitmax)
+  set splitmax = "$&splits"
+  let vsp = v(xintc.sump)
+  let vsn = v(xintc.sumn)
+  let vop = v(ycp)
+  let von = v(ycn)
+  echo "op_sump_{$name}_v = $&vsp"
+  echo "op_sumn_{$name}_v = $&vsn"
+  echo "op_outp_{$name}_v = $&vop"
+  echo "op_outn_{$name}_v = $&von"
+  echo "op_error_{$name}_mv = $&err"
+  echo "split_error_{$name}_mv = $&split"
 
-* first-stage common-mode loop
-alter itp acmag = 0
-alter vt1 acmag = 1
-ac dec 40 100 2g
-set injv = $curplot
-alter vt1 acmag = 0
-alter it1 acmag = 1
-ac dec 40 100 2g
-let v1 = {$injv}.vc1a
-let i1 = -{$injv}.vt1#branch
-let v2 = vc1a
-let i2 = -vt1#branch
-let q = 2*(i1*v2-v1*i2)+v1+i2
-let tdb = db((1-q)/q)
-let tph = 180/pi*cph((1-q)/q)
-meas ac ugf when tdb=0 fall=1
-meas ac phase find tph when tdb=0 fall=1
-meas ac gain find tdb at=100
-let pm = 180+phase
-set pmx_p2 = $&pm
-echo "pm_x1cm_p2_deg = $&pm"
-echo "gain_x1cm_p2_db = $&gain"
+  * Tian double injection, voltage then current. With V on the loop side and
+  * I flowing into it, Q = 2 (I1 V2 - V1 I2) + V1 + I2 and T = (1 - Q) / Q.
+  * A loop gain below 0 dB at every frequency has no crossing, and the margin
+  * is then reported as 0 (180 in reset, which is not a failure).
 
-* p1
-alter vp1   dc = $vh
-alter vp1b  dc = 0
-alter vp2   dc = 0
-alter vp2b  dc = $vh
-alter vdh   dc = 0
-alter vdhb  dc = $vh
-op
-let split = 1e3*max(max(abs(v(yp)-v(ycp)), abs(v(yn)-v(ycn))), max(abs(v(ybp)-v(ycp)), abs(v(ybn)-v(ycn))))
-echo "p1: split copies differ from the cell by $&split mV"
+  * output common-mode loop
+  alter vt1 acmag = 0
+  alter it1 acmag = 0
+  alter itp acmag = 0
+  alter vtp acmag = 1
+  ac dec 40 100 2g
+  set injv = $curplot
+  alter vtp acmag = 0
+  alter itp acmag = 1
+  ac dec 40 100 2g
+  let v1 = {$injv}.vavgl
+  let i1 = -{$injv}.vtp#branch
+  let v2 = vavgl
+  let i2 = -vtp#branch
+  let q = 2*(i1*v2-v1*i2)+v1+i2
+  let tdb = db((1-q)/q)
+  let tph = 180/pi*cph((1-q)/q)
+  let gmax = vecmax(tdb)
+  let glow = tdb[0]
+  echo "gain_outcm_{$name}_db = $&glow"
+  if gmax > 0
+    meas ac ugf when tdb=0 fall=1
+    meas ac phase find tph when tdb=0 fall=1
+    meas ac phasel find tph when tdb=0 fall=last
+    let pm = min(180+phase, 180+phasel)
+    let ugfm = ugf/1e6
+    set pmo_{$name} = "$&pm"
+    echo "pm_outcm_{$name}_deg = $&pm"
+    echo "ugf_outcm_{$name}_mhz = $&ugfm"
+  else
+    if $state = 0
+      set pmo_{$name} = 180
+    else
+      set pmo_{$name} = 0
+    end
+    echo "output common-mode loop gain in $name below 0 dB at every frequency"
+  end
 
-* output common-mode loop
-alter vt1 acmag = 0
-alter it1 acmag = 0
-alter itp acmag = 0
-alter vtp acmag = 1
-ac dec 40 100 2g
-set injv = $curplot
-alter vtp acmag = 0
-alter itp acmag = 1
-ac dec 40 100 2g
-let v1 = {$injv}.vavgl
-let i1 = -{$injv}.vtp#branch
-let v2 = vavgl
-let i2 = -vtp#branch
-let q = 2*(i1*v2-v1*i2)+v1+i2
-let tdb = db((1-q)/q)
-let tph = 180/pi*cph((1-q)/q)
-meas ac ugf when tdb=0 fall=1
-meas ac phase find tph when tdb=0 fall=1
-meas ac gain find tdb at=100
-let pm = 180+phase
-set pmo_p1 = $&pm
-echo "pm_outcm_p1_deg = $&pm"
-echo "gain_outcm_p1_db = $&gain"
-
-* first-stage common-mode loop
-alter itp acmag = 0
-alter vt1 acmag = 1
-ac dec 40 100 2g
-set injv = $curplot
-alter vt1 acmag = 0
-alter it1 acmag = 1
-ac dec 40 100 2g
-let v1 = {$injv}.vc1a
-let i1 = -{$injv}.vt1#branch
-let v2 = vc1a
-let i2 = -vt1#branch
-let q = 2*(i1*v2-v1*i2)+v1+i2
-let tdb = db((1-q)/q)
-let tph = 180/pi*cph((1-q)/q)
-meas ac ugf when tdb=0 fall=1
-meas ac phase find tph when tdb=0 fall=1
-meas ac gain find tdb at=100
-let pm = 180+phase
-set pmx_p1 = $&pm
-echo "pm_x1cm_p1_deg = $&pm"
-echo "gain_x1cm_p1_db = $&gain"
-
-* reset
-alter vrst  dc = $vh
-alter vrstb dc = 0
-op
-let split = 1e3*max(max(abs(v(yp)-v(ycp)), abs(v(yn)-v(ycn))), max(abs(v(ybp)-v(ycp)), abs(v(ybn)-v(ycn))))
-echo "reset: split copies differ from the cell by $&split mV"
-
-* output common-mode loop
-alter vt1 acmag = 0
-alter it1 acmag = 0
-alter itp acmag = 0
-alter vtp acmag = 1
-ac dec 40 100 2g
-set injv = $curplot
-alter vtp acmag = 0
-alter itp acmag = 1
-ac dec 40 100 2g
-let v1 = {$injv}.vavgl
-let i1 = -{$injv}.vtp#branch
-let v2 = vavgl
-let i2 = -vtp#branch
-let q = 2*(i1*v2-v1*i2)+v1+i2
-let tdb = db((1-q)/q)
-let tph = 180/pi*cph((1-q)/q)
-meas ac ugf when tdb=0 fall=1
-meas ac phase find tph when tdb=0 fall=1
-meas ac gain find tdb at=100
-let pm = 180+phase
-set pmo_reset = $&pm
-echo "pm_outcm_reset_deg = $&pm"
-echo "gain_outcm_reset_db = $&gain"
-
-* first-stage common-mode loop
-alter itp acmag = 0
-alter vt1 acmag = 1
-ac dec 40 100 2g
-set injv = $curplot
-alter vt1 acmag = 0
-alter it1 acmag = 1
-ac dec 40 100 2g
-let v1 = {$injv}.vc1a
-let i1 = -{$injv}.vt1#branch
-let v2 = vc1a
-let i2 = -vt1#branch
-let q = 2*(i1*v2-v1*i2)+v1+i2
-let tdb = db((1-q)/q)
-let tph = 180/pi*cph((1-q)/q)
-meas ac ugf when tdb=0 fall=1
-meas ac phase find tph when tdb=0 fall=1
-meas ac gain find tdb at=100
-let pm = 180+phase
-set pmx_reset = $&pm
-echo "pm_x1cm_reset_deg = $&pm"
-echo "gain_x1cm_reset_db = $&gain"
+  * first-stage common-mode loop
+  alter itp acmag = 0
+  alter vt1 acmag = 1
+  ac dec 40 100 2g
+  set injv = $curplot
+  alter vt1 acmag = 0
+  alter it1 acmag = 1
+  ac dec 40 100 2g
+  let v1 = {$injv}.vc1a
+  let i1 = -{$injv}.vt1#branch
+  let v2 = vc1a
+  let i2 = -vt1#branch
+  let q = 2*(i1*v2-v1*i2)+v1+i2
+  let tdb = db((1-q)/q)
+  let tph = 180/pi*cph((1-q)/q)
+  let gmax = vecmax(tdb)
+  let glow = tdb[0]
+  echo "gain_x1cm_{$name}_db = $&glow"
+  if gmax > 0
+    meas ac ugf when tdb=0 fall=1
+    meas ac phase find tph when tdb=0 fall=1
+    meas ac phasel find tph when tdb=0 fall=last
+    let pm = min(180+phase, 180+phasel)
+    let ugfm = ugf/1e6
+    set pmx_{$name} = "$&pm"
+    echo "pm_x1cm_{$name}_deg = $&pm"
+    echo "ugf_x1cm_{$name}_mhz = $&ugfm"
+  else
+    if $state = 0
+      set pmx_{$name} = 180
+    else
+      set pmx_{$name} = 0
+    end
+    echo "first-stage common-mode loop gain in $name below 0 dB at every frequency"
+  end
+  alter it1 acmag = 0
+end
 
 * summary
+* An operating point more than 10 mV off, or a transient fallback, voids the
+* margins, so pm_deg is reported as 0 to fail its row.
 let pmout = min(min($pmo_p2, $pmo_p1), $pmo_reset)
 let pmx1 = min(min($pmx_p2, $pmx_p1), $pmx_reset)
 let pmall = min(pmout, pmx1)
+if $operr > 10
+  let pmall = 0
+end
+echo "op_error_mv = $operr"
+echo "split_error_mv = $splitmax"
 echo "pm_outcm_deg = $&pmout"
 echo "pm_x1cm_deg = $&pmx1"
 echo "pm_deg = $&pmall"

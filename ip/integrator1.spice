@@ -1,16 +1,26 @@
 * ==============================================================================
 * integrator1.spice    first integrator, shared input and DAC capacitor
 * ==============================================================================
+
+.subckt integrator1 vinp vinn refp refn outp outn vcmi vcmo ib1
++ p1 p1b p1d p1db p2 p2b dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd vss
+xnet vinp vinn refp refn outp outn sump sumn vcmi
++    p1 p1b p1d p1db p2 p2b dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd vss
++    int1_net
+xota sump sumn outp outn vcmo ib1 vdd vss ota1
+.ends integrator1
+
+* ------------------------------------------------------------------------------
+* Switched-capacitor network
+* ------------------------------------------------------------------------------
 * Cs1 carries both the input and the reference, so the DC transfer does not
 * depend on a capacitor ratio. Top plates (PLUS) face the summing nodes, bottom
 * plates the driven side. Ci1 is four Cs1 units for a ratio that tracks.
 
-.subckt integrator1 vinp vinn refp refn outp outn vcmi vcmo ib1
+.subckt int1_net vinp vinn refp refn outp outn sump sumn vcmi
 + p1 p1b p1d p1db p2 p2b dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd vss
 
-* ------------------------------------------------------------------------------
-* Sampling, p1
-* ------------------------------------------------------------------------------
+* sampling, p1
 * input switch sees mid-rail, so both devices are wide
 xsip vinp  botp  p1d p1db vdd vss tgate wn=4u   wp=8u    l=0.13u
 xsin vinn  botn  p1d p1db vdd vss tgate wn=4u   wp=8u    l=0.13u
@@ -18,9 +28,7 @@ xsin vinn  botn  p1d p1db vdd vss tgate wn=4u   wp=8u    l=0.13u
 xscp topp  vcmi  p1  p1b  vdd vss tgate wn=2u   wp=0.5u  l=0.13u
 xscn topn  vcmi  p1  p1b  vdd vss tgate wn=2u   wp=0.5u  l=0.13u
 
-* ------------------------------------------------------------------------------
-* Reference, p2d by the decision
-* ------------------------------------------------------------------------------
+* reference, p2d by the decision
 * The switch on refp works through its PMOS and the one on refn through its
 * NMOS, each about 1.3 kohm at slow_cold. A 2.5 kohm rppd in series sets the
 * time constant with Cs1 to 5 to 10 ns at every corner, which slows the p2d
@@ -33,16 +41,12 @@ xdln refp  dacn  dac_lo dac_lo_b vdd vss tgate wn=0.5u wp=4u   l=0.13u
 xrdp dacp  botp  vss rppd w=1u l=9.6u
 xrdn dacn  botn  vss rppd w=1u l=9.6u
 
-* ------------------------------------------------------------------------------
-* Charge transfer, p2
-* ------------------------------------------------------------------------------
+* charge transfer, p2
 * vinp side feeds the OTA input whose Ci1 returns from outp
 xstp topp  sumn  p2  p2b  vdd vss tgate wn=2u   wp=0.5u  l=0.13u
 xstn topn  sump  p2  p2b  vdd vss tgate wn=2u   wp=0.5u  l=0.13u
 
-* ------------------------------------------------------------------------------
-* Capacitors
-* ------------------------------------------------------------------------------
+* capacitors
 * Cs1, 2 pF per side (kT/C about a quarter of the noise budget)
 xcsp topp botp cap_cmim w=36.5u l=36.5u
 xcsn topn botn cap_cmim w=36.5u l=36.5u
@@ -56,23 +60,14 @@ xcin2 sump outn cap_cmim w=36.5u l=36.5u
 xcin3 sump outn cap_cmim w=36.5u l=36.5u
 xcin4 sump outn cap_cmim w=36.5u l=36.5u
 
-* ------------------------------------------------------------------------------
-* Reset
-* ------------------------------------------------------------------------------
+* reset
 * summing nodes to vcmi and outputs shorted, nothing across Ci1
 xrsp sump  vcmi  int_rst int_rst_b vdd vss tgate wn=4u wp=0.5u l=0.13u
 xrsn sumn  vcmi  int_rst int_rst_b vdd vss tgate wn=4u wp=0.5u l=0.13u
 xrss sump  sumn  int_rst int_rst_b vdd vss tgate wn=4u wp=0.5u l=0.13u
 xrso outp  outn  int_rst int_rst_b vdd vss tgate wn=16u wp=32u l=0.13u
 
-* ------------------------------------------------------------------------------
-* OTA
-* ------------------------------------------------------------------------------
-xota sump sumn outp outn vcmo ib1 vdd vss ota1
-
-* ------------------------------------------------------------------------------
-* Wire loads, estimated
-* ------------------------------------------------------------------------------
+* wire loads, estimated
 * bottom plates to substrate, about 2% of Cs1 and Ci1
 xwbp botp vss cparasitic c=40f
 xwbn botn vss cparasitic c=40f
@@ -85,4 +80,4 @@ xwsp sump vss cparasitic c=15f
 xwsn sumn vss cparasitic c=15f
 xwtp topp vss cparasitic c=10f
 xwtn topn vss cparasitic c=10f
-.ends integrator1
+.ends int1_net

@@ -6,7 +6,7 @@
 + p2 p2b p2d p2db dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd vss
 xnet   inp inn refp refn outp outn sump sumn vcmi vcmo p1 p1b p1d p1db p2 p2b
 +      p2d p2db dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd vss
-+      integrator2_network
++      int2_net
 xota   sump sumn outp outn vcmo ib2 p1 p1b p2 p2b vdd vss ota2
 .ends integrator2
 
@@ -19,7 +19,7 @@ xota   sump sumn outp outn vcmo ib2 p1 p1b p2 p2b vdd vss ota2
 * bottom-plate switches work at mid-rail, where a tgate is weakest at
 * slow_cold, and are doubled so that Cs2 settles well inside the 180 ns of p2.
 
-.subckt integrator2_network inp inn refp refn outp outn sump sumn vcmi vcmo
+.subckt int2_net inp inn refp refn outp outn sump sumn vcmi vcmo
 + p1 p1b p1d p1db p2 p2b p2d p2db dac_hi dac_hi_b dac_lo dac_lo_b
 + int_rst int_rst_b vdd vss
 
@@ -72,4 +72,4 @@ xw9    drp   vss   cparasitic c=5f
 xw10   drn   vss   cparasitic c=5f
 xw11   outp  vss   cparasitic c=15f
 xw12   outn  vss   cparasitic c=15f
-.ends integrator2_network
+.ends int2_net
