@@ -163,9 +163,7 @@ foreach state 2 1 0
   let err = 1e3*max(e1, e2)
   let errs = max(err, $operr)
   set operr = "$&errs"
-  * The two copies agree to the operating point's own resolution, so the
-  * difference is printed to the nearest 1 uV.
-  let split = 1e-3*floor(1e6*max(abs(v(outp)-v(outpw)), abs(v(outn)-v(outnw))) + 0.5)
+  let split = 1e3*max(abs(v(outp)-v(outpw)), abs(v(outn)-v(outnw)))
   let splits = max(split, $splitmax)
   set splitmax = "$&splits"
   let vsp = v(xintw.sump)
