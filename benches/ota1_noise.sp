@@ -88,6 +88,17 @@ noise v(op,on) vacp lin 1 1e3 1e3
 let en1kv = 1e9*inoise_spectrum
 set en1kv = $&en1kv
 
+* flicker spot densities, 39 Hz to 10 kHz
+noise v(op,on) vacp lin 1 39 39
+let en39 = 1e9*inoise_spectrum
+set en39 = $&en39
+noise v(op,on) vacp lin 1 100 100
+let en100 = 1e9*inoise_spectrum
+set en100 = $&en100
+noise v(op,on) vacp lin 1 10e3 10e3
+let en10k = 1e9*inoise_spectrum
+set en10k = $&en10k
+
 noise v(nchk) vchk lin 1 1e6 1e6
 let rppdn = onoise_spectrum
 set rppdn = $&rppdn
@@ -95,7 +106,10 @@ noise v(nref) vref lin 1 1e6 1e6
 let ratio = $rppdn/onoise_spectrum
 echo "rppd_noise_ratio = $&ratio"
 echo "en_1mhz_nv = $en1m"
+echo "en_39hz_nv = $en39"
+echo "en_100hz_nv = $en100"
 echo "en_1khz_nv = $en1kv"
+echo "en_10khz_nv = $en10k"
 echo "en_nv = $env"
 .endc
 .end
