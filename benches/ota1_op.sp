@@ -54,8 +54,10 @@ xdut  inp   inn   op   on   vcmo ib1 vdd 0 ota1
 * ------------------------------------------------------------------------------
 * Resistive 1:2 feedback whose feet step by 0.4 V, so the output difference
 * swings from +0.4 V to -0.4 V. Equal capacitors across the divider make
-* the input step at once, so the pair is fully steered. Slew is taken over
-* 20% to 80% of the transition.
+* the input step at once, so the pair is fully steered. They must be large
+* against the pair's own gate capacitance (about 2 pF), or the step divides
+* down and the bench reads the small-signal speed instead of the slew rate.
+* Slew is taken over 20% to 80% of the transition.
 
 vdds  vdds  0     {vdd}
 ibs   ibs   0     10u
@@ -67,10 +69,10 @@ rfps  ops   inns  1meg
 rgps  inns  fps   1meg
 rfns  ons   inps  1meg
 rgns  inps  fns   1meg
-cfps  ops   inns  1p
-cgps  inns  fps   1p
-cfns  ons   inps  1p
-cgns  inps  fns   1p
+cfps  ops   inns  10p
+cgps  inns  fps   10p
+cfns  ons   inps  10p
+cgns  inps  fns   10p
 xcips ops   lps   cap_cmim w=73u l=73u
 xcsps lps   0     cap_cmim w=36.5u l=36.5u
 xcins ons   lns   cap_cmim w=73u l=73u
