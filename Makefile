@@ -32,7 +32,8 @@ signoff: all
 # Crossings outside CI
 # ------------------------------------------------------------------------------
 
-CROSSING_BENCHES := bias_op ota1_op ota2_op comp_delay clk_edges int1_step int2_step
+CROSSING_BENCHES := bias_op ota1_op ota1_noise ota2_op comp_delay clk_edges int1_step int2_step \
+                    int1_loop ota1_cm_loop int2_loop ota2_cm_loop
 CROSSING_CORNERS := fast_hot_low,fast_passives_slow,slow_passives_fast
 
 # A missed row is recorded, not stopped on.

@@ -6,8 +6,9 @@
 elara-sigma design notes
 =========================
 
-Each note records a failure met while building the first cut, its cause and
-its fix. Figures are from schematic runs of the named bench.
+Each note records a failure met while building the design, its cause and
+its fix. Figures are from schematic runs of the named bench (`signoff sim`
+with estimated wire loads) unless a note says otherwise.
 
 1. First-integrator reset
 =========================
@@ -243,3 +244,104 @@ either. The rows of mod_dc stay in signoff/pending. What comes
 next: a whole-circuit run that both finishes and keeps its time, for example
 second-order gear with a model of the DAC-path resistor that ngspice
 handles, held against the kit rppd in a block bench.
+
+19. OTA1 flicker noise
+======================
+
+OTA1's input flicker noise was 141 nV/rtHz at 1 kHz at typ and 167 at
+slow_hot (ota1_noise), which left the modulator near 79 dB at slow_hot. The
+input pair carried about 90% of it and the NMOS loads most of the rest. The
+pair is now 208 um/1.45 um (300 um^2 a side, five times the area) at
+0.36 uA per square, the loads 69 um/6 um (four times the area), the tail
+104 uA, Cc 6.9 pF and the nulling resistor 3.0 kohm. The flicker noise at
+1 kHz is now 58 to 80 nV/rtHz over the four corners (80.1 at slow_hot), with
+a thermal plateau of 10.7 nV/rtHz at slow_hot. Four failures were met on the
+way.
+
+- A first sizing of the pair alone (294 um/1.225 um, loads 69 um/6 um)
+  left 45.0 degrees of p1 phase margin at ff, 105 C, 1.08 V, because the
+  first-stage node got heavier while the output-stage gm fell when hot. The
+  nulling resistor went from 2.5 to 3.0 kohm. Above about 3 kohm the zero
+  moved past the output pole and the typical GBW jumped to 27 MHz, so the
+  crossing keeps 56.8 degrees on the product network (int1_loop), not 60.
+- With the loads at 6 um and the first-stage CMFB diodes left at 3 um, the
+  first-stage common mode sat 46 mV low and Iq fell to 24 uA, because the
+  threshold shifts with length. The diodes are now 6 um long as well, which
+  gives Iq of 26 to 29 uA.
+- Output NMOS 1 um long lowered the output common-mode loop gain at
+  y1 = +-0.4 V to 19.25 dB at slow_hot (ota1_cm_swing). At 1.5 um it is
+  20.2 dB.
+- Loads 8 um long pushed the first-stage CMFB pair to 10 mV above saturation
+  at ff, 105 C, 1.08 V, so the loads stay at 6 um.
+
+20. OTA1 slew read low with the large pair
+==========================================
+
+With the pair of section 19 ota1_op read 8.0 V/us at slow_hot and 9.4 at
+typ, and about 30 sizings of pair, tail and Cc moved the reading with the
+small-signal speed, not with I_tail/Cc (15 V/us for this design). The slew
+copy in the bench drives the pair through a divider with 1 pF across each
+resistor, while the new pair's gate capacitance is about 2 pF. The step at
+the pair was divided down to roughly half, the pair was only partly steered
+over the 20% to 80% window, and the bench read a closed-loop linear speed.
+The earlier pair (about 0.4 pF) read 10.3 V/us at slow_hot on the same bench,
+also below its I_tail/Cc of 13 V/us. The capacitors across the divider are
+now 10 pF, five times the pair's input capacitance, which is what the bench
+intends. The earlier OTA1 then reads 12.7 V/us at slow_hot and the present
+one 12.3 (14.1 at typ). The row's limit of 10 V/us is unchanged, and the
+locked settling row (int1_step) judges the integrator's large-signal step on
+its own network, 148 ns at slow_hot.
+
+21. Loop benches on the product networks
+========================================
+
+The loop benches had their own copy of the integrator networks, without the
+output and y1 wiring, the DAC-path rppd and the bottom-plate loads, and with
+other switch sizes. integrator1 is now int1_net plus ota1, as integrator2 was
+already int2_net plus ota2, and the four loop benches instantiate these
+networks with y1 loaded by the whole second integrator and y2 by the
+comparator. Each bench measures p2, p1 and reset and reports the lowest
+margin. Three problems were met.
+
+- With its clock at p1 and equal inputs the comparator's operating point
+  settled at the latch's metastable point (both outputs at 0.598 V), even
+  with a 10 mV offset or a starting hint. The benches hold the comparator
+  clock low, so it loads y2 in its reset state.
+- The split and whole copies of the OTA2 common-mode bench agree to a few
+  nanovolts, which signoff read as a figure with a missing unit prefix. The
+  bench entry lists the figure under as_printed.
+- At typ in p1 a break at the OTA1 output gives 82.6 degrees and a break at
+  its input 81.3. An ideal test loop gives the same figure at both points,
+  so the difference is taken to be reverse transmission through the OTA.
+  The benches break at the output, as before.
+
+With the OTA1 of section 19 the lowest OTA1 margin is 56.8 degrees in p1 at
+ff, 105 C, 1.08 V (the earlier OTA1 gave 55.2 there on these benches), and
+70.3 degrees at slow_hot among the sign-off corners.
+
+22. Bias and OTA2 at the fast, hot, low-supply crossing
+=======================================================
+
+At ff, 1.08 V, 105 C (a crossing run outside CI) the bias input diode sat
+42 mV above its saturation voltage and the OTA2 replica diodes 26 and 27 mV,
+against the 50 mV row. A diode sits at its own Vgs, which in weak inversion
+when hot is barely above its Vdsat, and its output conductance there was
+0.40/V against 0.37/V deeper in saturation, so the reading was right. The
+bench current now enters the bias block through a cascode like the outputs'
+and an NMOS follower drives the mirror gates, so the input device works at
+the sinks' Vds, with a 4.5 pF capacitor as the loop's dominant pole. In OTA2
+the cascode-gate replica runs at four times the cascodes' density, and the
+sink replica, which must match the sinks' density, sits under its own
+cascode with a follower and a 0.6 pF pole. The least margins there are now
+76.8 mV (bias) and 64.4 mV (OTA2). A first version of the bias follower with
+25 kohm divider units and a 23 kohm follower load took 82.7 uW at fast_cold
+against the 80 uW row; 33 and 44 kohm give 70.2 uW. OTA2's operating point
+fell back to a transient one at some ss and 1.32 V corners with the follower
+load 6 or 8 um long, and converges at every corner at 4 um.
+
+vcmi was the mirrored bench current in one rppd resistor and followed its
+sheet resistance down to 0.244 V at ss, -40 C with best-case passives,
+against the 0.25 V bound. It is now a quarter of the supply from four equal
+33 kohm rppd units, 0.27 to 0.33 V at every corner and crossing, and follows
+the supply as the OTA1 pair's headroom does.
+

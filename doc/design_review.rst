@@ -11,9 +11,11 @@ elara-sigma design review
 
 The plan was read by reviewers who had no part in it, working concrete cases
 by hand and by ideal difference-equation runs. A second reading added cases
-S1 to S4. The table below gives each failing case, its severity, the fix taken
-into the design and the bench or run that covers it now. A case whose bench
-is not built yet stands in signoff/pending.
+S1 to S4. The first cut was then reviewed from its netlists, benches and
+runs (R11 to R16), and the revised noise, CPU and verification budgets were
+read once more (R17 to R20). The table below gives each failing case, its
+severity, the fix taken into the design and the bench or run that covers it
+now. A case whose bench is not built yet stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +134,85 @@ is not built yet stands in signoff/pending.
        with the counter cleared by rst_n.
      - logic_bench (rows logic_bench and logic_reset), whose testbench
        has short rst_n pulses and a clock that starts late.
+   * - R11
+     - OTA1 input flicker noise of 141 nV/rtHz at 1 kHz at typ and 167 at
+       slow_hot leaves the modulator near 79 dB at slow_hot.
+     - high
+     - Pair 208 um/1.45 um and loads 69 um/6 um (five and four times the
+       area), tail 104 uA, Cc 6.9 pF, nulling resistor 3.0 kohm.
+     - ota1_noise (row ota1_flicker, at most 90 nV/rtHz at every corner;
+       80.1 at slow_hot). The noise budget in the datasheet, section 6.
+       The model's noise lines are pending with the model.
+   * - R12
+     - The loop benches used their own copy of the integrator networks,
+       without wiring, the DAC-path rppd and bottom-plate loads, and read
+       2.7 to 4.1 degrees high.
+     - medium-high
+     - integrator1 and integrator2 are each a network plus an OTA, and the
+       loop benches instantiate the product networks with the real next
+       stage and report the lowest of p1, p2 and reset.
+     - int1_loop, ota1_cm_loop, int2_loop, ota2_cm_loop at the four
+       corners; the three crossings by hand (design notes, section 21).
+   * - R13
+     - The whole-circuit run gave no figure: second-order gear stopped at
+       clock edges, and first order needs two to three hours a corner.
+     - high
+     - Second-order gear, reltol 1e-4, KLU, 5 ns maximum step and cshunt
+       1e-15 in the mod_dc deck, the same at every corner.
+     - mod_dc at the four corners in CI (rows mod_mean_typ, mod_mean,
+       int1_swing, int2_swing, power); a stop fails the run.
+   * - R14
+     - The mean code's tests passed a rectangular window, a window one
+       cycle late and a wrong sampling instant, because every pattern
+       repeated every 8 bits.
+     - medium
+     - Known-answer tests on 48 bits of -1 then 144 of +1 (0.745 with the
+       triangular window, 0.5 rectangular), with dout changing after each
+       clock edge, and every worst-of pick with the worst on each side.
+     - tests/test_bitstream.py, tests/test_settling.py.
+   * - R15
+     - The comparator resolves 0.1 to 0.3 mV towards its previous decision
+       at fast_cold and at ss with best-case passives.
+     - low
+     - None needed for 1 mV, which resolves right. A memory row holds it.
+     - comp_delay (row comp_memory, previous decision at +-0.4 V, then
+       the opposite 1 mV, at every corner).
+   * - R16
+     - The README's main job could not finish in its bench time and
+       printed nothing while it ran.
+     - medium
+     - With R13 it takes about 50 minutes, and make typ says so and where
+       its figures go before it starts.
+     - README, section 3.
+   * - R17
+     - The thermal noise line multiplied en^2 by (1 + Cp/Cs1)^2 with the
+       pair's Cgs inside Cp, although island charge never leaves the
+       island.
+     - high
+     - Only the switched top-plate parasitic Cp_top multiplies the noise;
+       the island's capacitance only lowers beta.
+     - The noise budget in the datasheet, section 6. The model's unit test
+       is pending with the model.
+   * - R18
+     - A wider pair at a fixed tail raises gm/Id and lowers the slew rate.
+     - high
+     - Pair grown in W and L at a higher density (0.36 uA per square) and
+       a larger tail. The slew bench's 1 pF divider capacitors were small
+       against the new pair's 2 pF and are now 10 pF (design notes,
+       section 20).
+     - ota1_op (row ota1_slew, every corner), ota1_noise, int1_step,
+       int1_loop.
+   * - R19
+     - CI under 60 minutes does not fit, and a fault naming a mod_dc row
+       would add two long waves.
+     - medium
+     - CI under 70 minutes, and no fault names a row of mod_dc.
+     - The CI time recorded in the README.
+   * - R20
+     - With the model inside mod_dc, a failed block simulation would void
+       the whole transistor run.
+     - medium
+     - Block simulations and the model run first in mod_dc, and mod_dc
+       runs no .noise.
+     - Not built yet: mod_dc stays a plain deck until the model lands.
+
