@@ -23,7 +23,7 @@ xld2   ib2   ib2   l2    vddl sg13_lv_pmos w=40u l=1u ng=8
 
 .control
 op
-let margins = vector(11)
+let margins = vector(10)
 let margins[0] = abs(@n.xbias.xmin.nsg13_lv_nmos[vds]) - @n.xbias.xmin.nsg13_lv_nmos[vdss]
 let margins[1] = abs(@n.xbias.xmnp.nsg13_lv_nmos[vds]) - @n.xbias.xmnp.nsg13_lv_nmos[vdss]
 let margins[2] = abs(@n.xbias.xmo1.nsg13_lv_nmos[vds]) - @n.xbias.xmo1.nsg13_lv_nmos[vdss]
@@ -33,8 +33,7 @@ let margins[5] = abs(@n.xbias.xmc2.nsg13_lv_nmos[vds]) - @n.xbias.xmc2.nsg13_lv_
 let margins[6] = abs(@n.xbias.xmcb.nsg13_lv_nmos[vds]) - @n.xbias.xmcb.nsg13_lv_nmos[vdss]
 let margins[7] = abs(@n.xbias.xmpd.nsg13_lv_pmos[vds]) - @n.xbias.xmpd.nsg13_lv_pmos[vdss]
 let margins[8] = abs(@n.xbias.xmpc.nsg13_lv_pmos[vds]) - @n.xbias.xmpc.nsg13_lv_pmos[vdss]
-let margins[9] = abs(@n.xbias.xmcin.nsg13_lv_nmos[vds]) - @n.xbias.xmcin.nsg13_lv_nmos[vdss]
-let margins[10] = abs(@n.xbias.xmf.nsg13_lv_nmos[vds]) - @n.xbias.xmf.nsg13_lv_nmos[vdss]
+let margins[9] = abs(@n.xbias.xmpv.nsg13_lv_pmos[vds]) - @n.xbias.xmpv.nsg13_lv_pmos[vdss]
 let sat_margin_mv = 1e3*vecmin(margins)
 let vcmi_v = v(vcmi)
 let vcmo_v = v(vcmo)

@@ -46,7 +46,7 @@ lcm    cmdc  xota.vcmfb 1e15
 
 .control
 op
-let margins = vector(20)
+let margins = vector(18)
 let margins[0] = abs(@n.xota.xcore.xmpd.nsg13_lv_pmos[vds]) - @n.xota.xcore.xmpd.nsg13_lv_pmos[vdss]
 let margins[1] = abs(@n.xota.xcore.xmpt.nsg13_lv_pmos[vds]) - @n.xota.xcore.xmpt.nsg13_lv_pmos[vdss]
 let margins[2] = abs(@n.xota.xcore.xmpb1.nsg13_lv_pmos[vds]) - @n.xota.xcore.xmpb1.nsg13_lv_pmos[vdss]
@@ -65,8 +65,6 @@ let margins[14] = abs(@n.xota.xcore.xmpc1.nsg13_lv_pmos[vds]) - @n.xota.xcore.xm
 let margins[15] = abs(@n.xota.xcore.xmpc2.nsg13_lv_pmos[vds]) - @n.xota.xcore.xmpc2.nsg13_lv_pmos[vdss]
 let margins[16] = abs(@n.xota.xcore.xmps1.nsg13_lv_pmos[vds]) - @n.xota.xcore.xmps1.nsg13_lv_pmos[vdss]
 let margins[17] = abs(@n.xota.xcore.xmps2.nsg13_lv_pmos[vds]) - @n.xota.xcore.xmps2.nsg13_lv_pmos[vdss]
-let margins[18] = abs(@n.xota.xcore.xmcr.nsg13_lv_nmos[vds]) - @n.xota.xcore.xmcr.nsg13_lv_nmos[vdss]
-let margins[19] = abs(@n.xota.xcore.xmnf.nsg13_lv_nmos[vds]) - @n.xota.xcore.xmnf.nsg13_lv_nmos[vdss]
 let sat_margin_mv = 1e3*vecmin(margins)
 let supply_ua = -1e6*i(vsupo)
 let out_cm_mv = 1e3*(0.5*(v(outp)+v(outn)) - v(vcmo))

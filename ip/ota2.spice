@@ -18,26 +18,16 @@ xcmfb  outp outn vcmfb vcmo vbnref p1 p1b p2 p2b vdd vss ota2_cmfb
 * bias from ib2, all pmos sources at 0.25 uA/sq
 xmpd   ib2   ib2   vdd   vdd  sg13_lv_pmos w=40u l=1u   ng=8  $ ib2 diode, low Vdsat
 xmpt   tail  ib2   vdd   vdd  sg13_lv_pmos w=40u l=1u   ng=8  $ tail 10 uA, 12 V/us slew
-xmpb1  nrt   ib2   vdd   vdd  sg13_lv_pmos w=20u l=1u   ng=4  $ 5 uA to sink replica
+xmpb1  vbnref ib2  vdd   vdd  sg13_lv_pmos w=20u l=1u   ng=4  $ 5 uA to sink replica
 xmpb2  vbnc  ib2   vdd   vdd  sg13_lv_pmos w=20u l=1u   ng=4  $ 5 uA to nmos cascode gate
 
-* sink replica under its own cascode, so it runs at the sinks' Vds
-* A plain diode replica would sit at its Vgs, 26 mV above Vdsat at ff, 105 C,
-* 1.08 V, and 50 mV below the sinks' Vds. The follower drives vbnref from
-* the cascode drain, and xcnf is the dominant pole of that loop.
-xmcr   nrt   vbnc  nrd   vss  sg13_lv_nmos w=20u l=2u   ng=4  $ cascode replica, as xmnc1
-xmnr   nrd   vbnref vss  vss  sg13_lv_nmos w=10u l=2u   ng=2  $ sink replica, half size
-xmnf   vdd   nrt   vbnref vss sg13_lv_nmos w=2u  l=1u         $ gate follower, shift above 0.25 V
-xrnf   vbnref vss  vss        rppd w=0.5u l=4u b=9              $ follower load, 8 to 17 uA
-xcnf   nrt   vss   cap_cmim w=20u l=20u                          $ 0.6 pF, loop pole
+xmnr   vbnref vbnref vss vss  sg13_lv_nmos w=10u l=2u   ng=2  $ sink replica, half size
 xmnb   vbpc  vbnref vss  vss  sg13_lv_nmos w=10u l=2u   ng=2  $ 5 uA to pmos cascode gate
 
 * cascode gates: Vgs of a cascode replica plus I R, so the current sources
-* sit near I R (0.25 V nmos, 0.2 V pmos) with body effect tracked. The nmos
-* replica runs at four times the cascodes' density, so that its own Vgs
-* stays well above its Vdsat, and its resistor is cut by that extra Vgs.
-xmncb  vbnc  vbnc  nrn   vss  sg13_lv_nmos w=5u  l=2u   ng=1  $ nmos cascode replica, 2 uA/sq
-xrn    nrn   vss   vss        rppd w=0.5u l=6u b=9              $ 34 kohm, sinks near 0.25 V
+* sit at I R (0.25 V nmos, 0.2 V pmos) with body effect tracked
+xmncb  vbnc  vbnc  nrn   vss  sg13_lv_nmos w=20u l=2u   ng=4  $ nmos cascode replica
+xrn    nrn   vss   vss        rppd w=0.5u l=9u b=9              $ 50 kohm, sinks at 0.25 V
 xmpcb  vbpc  vbpc  nrp   vdd  sg13_lv_pmos w=20u l=1u   ng=4  $ pmos cascode replica
 xrp    vdd   nrp   vss        rppd w=0.5u l=7u b=9              $ 40 kohm, sources at 0.2 V
 
