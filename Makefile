@@ -21,8 +21,8 @@ test:
 typ: all
 	@echo "mod_dc at typ: 222 clock cycles of the whole modulator on transistors,"
 	@echo "about 50 minutes on one thread. The figures print at the end and stay in"
-	@echo "build/signoff/modulator/spec/table.md, the run log in"
-	@echo "build/signoff/modulator/spec/mod_dc/typ/run.log."
+	@echo "build/signoff/modulator.sim.mod_dc/spec/table.md, the run log in"
+	@echo "build/signoff/modulator.sim.mod_dc/spec/mod_dc/typ/run.log."
 	signoff sim signoff/modulator.toml mod_dc --corner typ
 
 signoff: all

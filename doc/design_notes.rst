@@ -322,26 +322,30 @@ ff, 105 C, 1.08 V (the earlier OTA1 gave 55.2 there on these benches), and
 22. Bias and OTA2 at the fast, hot, low-supply crossing
 =======================================================
 
-At ff, 1.08 V, 105 C (a crossing run outside CI) the bias input diode sat
+At ff, 1.08 V, 105 C (a crossing run outside CI) the bias input diode sits
 42 mV above its saturation voltage and the OTA2 replica diodes 26 and 27 mV,
 against the 50 mV row. A diode sits at its own Vgs, which in weak inversion
-when hot is barely above its Vdsat, and its output conductance there was
-0.40/V against 0.37/V deeper in saturation, so the reading was right. The
-bench current now enters the bias block through a cascode like the outputs'
-and an NMOS follower drives the mirror gates, so the input device works at
-the sinks' Vds, with a 4.5 pF capacitor as the loop's dominant pole. In OTA2
-the cascode-gate replica runs at four times the cascodes' density, and the
-sink replica, which must match the sinks' density, sits under its own
-cascode with a follower and a 0.6 pF pole. The least margins there are now
-76.8 mV (bias) and 64.4 mV (OTA2). A first version of the bias follower with
-25 kohm divider units and a 23 kohm follower load took 82.7 uW at fast_cold
-against the 80 uW row; 33 and 44 kohm give 70.2 uW. OTA2's operating point
-fell back to a transient one at some ss and 1.32 V corners with the follower
-load 6 or 8 um long, and converges at every corner at 4 um.
+when hot is barely above its Vdsat. Its output conductance there was 0.40/V
+against 0.37/V deeper in saturation, so the reading is right. At ss, -40 C
+with best-case passives vcmi, the mirrored bench current in one rppd
+resistor, follows the sheet resistance down to 0.244 V against its 0.25 V
+bound.
 
-vcmi was the mirrored bench current in one rppd resistor and followed its
-sheet resistance down to 0.244 V at ss, -40 C with best-case passives,
-against the 0.25 V bound. It is now a quarter of the supply from four equal
-33 kohm rppd units, 0.27 to 0.33 V at every corner and crossing, and follows
-the supply as the OTA1 pair's headroom does.
-
+A mend was built and then taken out again. The bench current entered the
+bias block through a cascode like the outputs', with an NMOS follower
+driving the mirror gates and 4.5 pF as the loop's dominant pole. OTA2's sink
+replica sat under its own cascode with a follower and a 0.6 pF pole, and its
+cascode-gate replica ran at four times the cascodes' density. vcmi was a
+quarter of the supply from four 33 kohm rppd units. At the crossings this
+gave 76.8 mV (bias), 64.4 mV (OTA2) and vcmi of 0.27 to 0.33 V, and every
+bias, OTA2 and comparator row held at the four corners. With the OTA1 of
+section 19, however, int1_step at fast_cold and ota2_cm_loop at slow_cold
+found no operating point: gmin stepping, source stepping and the transient
+operating point all failed. With the plain bias input diode back and only
+the vcmi divider kept, int1_step at fast_cold still failed the same way,
+while the earlier bias and OTA2 ran both benches. The whole-circuit run at
+fast_cold with the mend stopped with "timestep too small" at 20.02 us
+(section 18). The bias block and OTA2 are therefore as before, and the three
+crossing misses stay listed in signoff/pending. A mend needs a start-up
+that converges at every corner, for example a follower loop whose
+operating point the benches can find.
