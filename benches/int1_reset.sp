@@ -4,8 +4,7 @@ int1_reset first integrator reset and release
 * ==============================================================================
 * The reset runs for three cycles with the clock going, is released on a p1
 * edge, and the summing nodes are read one period later. Device headroom is
-* read from the transient, because the operating point of the clock generator
-* needs ngspice's transient fallback.
+* read from the transient, at the end of the reset.
 
 .include ../ip/integrator1.spice
 
@@ -74,6 +73,13 @@ xc2p t2p  b2p cap_cmim w=18.25u l=18.25u
 xc2n t2n  b2n cap_cmim w=18.25u l=18.25u
 xr2p t2p  vcmi p1 p1b vdd 0 tgate wn=1u wp=0.5u l=0.13u
 xr2n t2n  vcmi p1 p1b vdd 0 tgate wn=1u wp=0.5u l=0.13u
+* The plates of this network float while p1 is low, and with only switch
+* leakage to hold them the operating point at slow_cold found no solution.
+* These bench-only paths (0.5 ms with the plates) hold them at DC.
+rd2p b2p  vcmi 1G
+rd2n b2n  vcmi 1G
+rd3p t2p  vcmi 1G
+rd3n t2n  vcmi 1G
 
 .options method=gear reltol=1e-4
 .save v(xdut.sump) v(xdut.sumn) v(vcmi)
