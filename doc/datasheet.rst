@@ -23,9 +23,9 @@ common-mode feedback. A StrongARM comparator with an SR latch, a
 non-overlapping clock generator with delayed phases, and a synthesised
 control block complete the loop. The channel has no trim.
 
-This edition of the datasheet describes the first cut. Every figure comes from
-a schematic simulation (with estimated wire loads) and names the bench that
-made it. No block is drawn yet.
+This edition describes the design with its four sign-off corners closed on
+the schematic. Every figure comes from a schematic simulation with estimated
+wire loads and names the bench that made it. No block is drawn yet.
 
 2. Operating conditions
 =======================
@@ -95,55 +95,83 @@ capacitor.
 The table gives the worst figure of each row over the corners typ,
 slow_hot, slow_cold and fast_cold, from `signoff sim` runs of the named
 bench on the schematic with estimated wire loads. Rows marked locked carry
-the specification's limits. The five mod_dc rows come from the run of the
-earlier comparator sizes; with the present sizes mod_dc has not finished at
-every corner (design notes, section 17), and these rows are pending.
+the specification's limits. MOD_DC_NOTE
 
 =====================  =================  =============  ==========  ==============
 Row                    Limit              Figure         Where       Bench
 =====================  =================  =============  ==========  ==============
-mod_mean_typ (locked)  <= 0.02 FS         0.0000 FS      typ         mod_dc
-mod_mean (locked)      <= 0.03 FS         0.0039 FS      slow_cold   mod_dc
-int1_swing (locked)    <= 0.4 V           0.338 V        slow_hot    mod_dc
-int2_swing (locked)    <= 0.4 V           0.218 V        slow_cold   mod_dc
-power (locked)         <= 1.2 mW          0.386 mW       typ         mod_dc
-int1_settle (locked)   <= 180 ns          133.8 ns       slow_cold   int1_step
-ota1_pm (locked)       >= 55 deg          71.8 deg       slow_hot    int1_loop
-ota1_cmfb_pm (locked)  >= 45 deg          67.9 deg       fast_cold   ota1_cm_loop
-ota1_offset (locked)   <= 6 mV            1.58 mV        typ, 30     ota1_offset
-ota2_pm (locked)       >= 55 deg          63.8 deg       slow_cold   int2_loop
-ota2_cmfb_pm (locked)  >= 45 deg          67.4 deg       slow_hot    ota2_cm_loop
+MOD_DC_ROWS
+int1_settle (locked)   <= 180 ns          148.4 ns       slow_hot    int1_step
+ota1_pm (locked)       >= 55 deg          70.3 deg       slow_hot    int1_loop
+ota1_cmfb_pm (locked)  >= 45 deg          59.9 deg       slow_hot    ota1_cm_loop
+ota1_offset (locked)   <= 6 mV            0.84 mV        typ, 30     ota1_offset
+ota2_pm (locked)       >= 55 deg          64.3 deg       slow_cold   int2_loop
+ota2_cmfb_pm (locked)  >= 45 deg          67.7 deg       slow_hot    ota2_cm_loop
 logic_bench (locked)   0 failures         0              RTL         logic_bench
-ota1_gbw               18 to 22 MHz       20.2 MHz       typ         ota1_op
-ota1_gain              >= 60 dB           61.1 dB        slow_hot    ota1_op
-ota1_slew              >= 10 V/us         10.3 V/us      slow_hot    ota1_op
-ota1_iq                15.5 to 61.8 uA    29.3-32.7 uA   all         ota1_op
-ota1_supply            <= 250 uA          234 uA         fast_cold   ota1_op
-ota1_noise             <= 11 nV/rtHz      10.1 nV/rtHz   slow_hot    ota1_noise
-ota1_cm_swing          <= 20 mV           10.6 mV        slow_cold   ota1_cm_swing
-int1_reset_sum         <= 10 mV           5.2 mV         slow_hot    int1_reset
-int1_sum_dip           <= 0.2 V           0.166 V        typ         int1_step
+ota1_gbw               18 to 22 MHz       21.9 MHz       typ         ota1_op
+ota1_gain              >= 60 dB           62.7 dB        slow_hot    ota1_op
+ota1_slew              >= 10 V/us         12.3 V/us      slow_hot    ota1_op
+ota1_iq                15.5 to 61.8 uA    26.4-28.7 uA   all         ota1_op
+ota1_supply            <= 250 uA          236 uA         fast_cold   ota1_op
+ota1_noise             <= 11 nV/rtHz      10.7 nV/rtHz   slow_hot    ota1_noise
+ota1_flicker           <= 90 nV/rtHz      80.1 nV/rtHz   slow_hot    ota1_noise
+ota1_cm_swing          <= 20 mV           14.0 mV        fast_cold   ota1_cm_swing
+ota1_cm_swing_gain     >= 20 dB           20.2 dB        slow_hot    ota1_cm_swing
+int1_reset_sum         <= 10 mV           6.3 mV         slow_hot    int1_reset
+int1_sum_dip           <= 0.2 V           0.122 V        typ         int1_step
 ota2_gain              >= 48 dB           51.5 dB        slow_hot    ota2_op
 int2_b2                0.245 to 0.255     0.2509         fast_cold   int2_step
 int2_cm_return         +-10 mV            0.25 mV        slow_hot    int2_cm
 bias_vcmi              0.25 to 0.35 V     0.281 V        fast_cold   bias_op
 comp_delay             <= 20 ns           2.30 ns        slow_cold   comp_delay
+comp_memory            decided right      1              all         comp_delay
 clk_nonoverlap         >= 2 ns            2.84 ns        fast_cold   clk_edges
 =====================  =================  =============  ==========  ==============
 
-The offset row is \|mean\| + 3 sigma of 30 fixed-seed samples (sigma
-0.476 mV), which also meets the 3 mV stretch row. The noise figure is the
-thermal plateau of OTA1 alone from .noise, an estimate. The flicker noise of
-the same run is 141 nV/rtHz at 1 kHz at typ, which is about ten times its
-in-band budget line and is the main risk to the 80 dB SNDR row, which waits
-for the model. The step and the whole-circuit run are shown in the plots
-below.
+The offset row is \|mean\| + 3 sigma of 30 fixed-seed samples at typ, which
+also meets the 3 mV stretch row. The noise figures are the thermal plateau
+and the density at 1 kHz of OTA1 alone from .noise, an estimate. The loop
+rows report the lowest margin of p1, p2 and reset on the product integrator
+networks. At the crossings outside CI the lowest OTA1 margin is 56.8 degrees
+in p1 at ff, 105 C, 1.08 V (doc/crossings.md). The step and the
+whole-circuit run are shown in the plots below.
 
 .. image:: int1_step.png
 
 .. image:: mod_dc.png
 
-6. Changes in moving OTA1 to 1.2 V
+6. Noise budget
+===============
+
+The table fills the noise budget at slow_hot, referred to the input, for a
+-6 dBFS tone (signal power 31.25 mV^2). The OTA1 lines come from ota1_noise
+and int1_loop at slow_hot and are estimates, because ngspice has no periodic
+noise analysis. The quantization and integrator-2 lines are the plan's
+figures from an ideal-loop run, since the behavioural model is not built
+yet.
+
+==================================================  ==========  ==========  ===============================================
+Source                                              Budget V^2  Figure V^2  Basis
+==================================================  ==========  ==========  ===============================================
+Quantization, ideal loop                            1.12e-10    1.12e-10    plan figure, not simulated here
+kT/C, 4kT/Cs1 over OSR, 105 C                       8.2e-11     8.16e-11    Cs1 = 2 pF
+OTA1 thermal, en^2 (pi/2) beta GBW                  2.2e-11     1.21e-11    en 10.73 nV/rtHz (ota1_noise), beta GBW
+(1 + Cp_top/Cs1)^2 / OSR                                                    8.36 MHz (int1_loop, p2), Cp_top about 20 fF
+OTA1 flicker, 39 Hz to 10 kHz                       4.5e-11     3.49e-11    80.1 nV/rtHz at 1 kHz, 1/f from 39 Hz to
+                                                                            10 kHz within 1% (ota1_noise)
+Integrator 2, comparator, settling and gain         1.5e-11     1.5e-11     plan figure, not simulated here
+Sum                                                 2.76e-10    2.56e-10
+SNDR                                                80.5 dB     80.9 dB
+==================================================  ==========  ==========  ===============================================
+
+beta GBW is the p2 loop crossover of int1_loop, which holds the pair's gate
+capacitance on the summing-node island. Cp_top is the estimated wire load
+of the top-plate node (10 fF) and the junctions of its two switches. The
+flicker line is the density above the thermal plateau, 6.30e-12 V^2 at
+1 kHz times 1 kHz, integrated over ln(10 kHz/39 Hz). The sum leaves
+0.9 dB above the binding 80 dB.
+
+7. Changes in moving OTA1 to 1.2 V
 ==================================
 
 The reference design for OTA1 (Design and Characterization of Low Voltage
@@ -155,31 +183,33 @@ simulation that shows it works. Each figure is from the schematic.
 =====================================  ===============================  ==========================================
 Change                                 Reason                           Simulation behind it
 =====================================  ===============================  ==========================================
-Telescopic first stage becomes a       no room for cascodes at 1.08 V   ota1_op: least Vds - Vdsat 91 mV at
-PMOS pair with NMOS loads, no                                           slow_hot, 105 mV at slow_cold; gain
-cascode                                                                 61.1 dB at slow_hot
-RC output CMFB becomes an 800 kohm     resistors of the RC size would   ota1_cm_swing: 10.6 mV and 20.1 dB of
+Telescopic first stage becomes a       no room for cascodes at 1.08 V   ota1_op: least Vds - Vdsat 95.7 mV at
+PMOS pair with NMOS loads, no                                           slow_hot, 95.5 mV at slow_cold; gain
+cascode                                                                 62.7 dB at slow_hot
+RC output CMFB becomes an 800 kohm     resistors of the RC size would   ota1_cm_swing: 14.0 mV and 20.2 dB of
 rppd average with 150 fF into one      load Ci1 and cost swing          loop gain at y1 = +-0.4 V; ota1_cm_loop:
-differential pair on each side                                          67.9 deg at worst
+differential pair on each side                                          59.9 deg at worst
 Input common mode moves near 0.3 V     headroom of the PMOS pair        bias_op: vcmi 0.281 to 0.310 V;
-(vcmi)                                                                  int1_reset: pair and tail 163 mV above
+(vcmi)                                                                  int1_reset: pair and tail 151 mV above
                                                                         saturation in reset at slow_cold
-Compensation retuned for the           the real load is about 2 pF,     int1_loop: 71.8 deg at worst;
-integrator load: Cc 7.1 pF, Rz         and the noise line needs gm1     int1_step: 133.8 ns at worst
-2.5 kohm rppd, not 20 pF and 1 kohm    near 0.9 mS
-Bias currents scaled from mA to tens   2.56 MHz needs about 20 MHz      ota1_op: 20.2 MHz loaded at typ,
-of uA (92 uA tail, 30 uA class-AB      of bandwidth, not 200 MHz        210 to 234 uA of supply
+Compensation retuned for the           the real load is about 2 pF,     int1_loop: 70.3 deg at worst;
+integrator load: Cc 6.9 pF, Rz         and the noise line needs gm1     int1_step: 148.4 ns at worst
+3.0 kohm rppd, not 20 pF and 1 kohm    near 0.9 mS
+Bias currents scaled from mA to tens   2.56 MHz needs about 20 MHz      ota1_op: 21.9 MHz loaded at typ,
+of uA (104 uA tail, 28 uA class-AB     of bandwidth, not 200 MHz        214 to 236 uA of supply
 quiescent current)
-Class-AB quiescent current set by a    a fixed level shift moves it     ota1_op: Iq 29.3 to 32.7 uA over the
+Class-AB quiescent current set by a    a fixed level shift moves it     ota1_op: Iq 26.4 to 28.7 uA over the
 first-stage CMFB to a replica of the   by 20 times over the corners     corners
 output NMOS
+Input pair 208 um/1.45 um and loads    flicker at most 90 nV/rtHz at    ota1_noise: 57.8 to 80.1 nV/rtHz at
+69 um/6 um, large for flicker noise    1 kHz for the 80 dB budget       1 kHz, 7.0 to 10.7 nV/rtHz thermal
 =====================================  ===============================  ==========================================
 
 The reference design's own figures at 1.5 V were not simulated here, so the
 table compares each change with the need at 1.2 V rather than with the
 reference design's performance.
 
-7. Verification
+8. Verification
 ===============
 
 Every row is held at the four corners by signoff, from the benches listed

@@ -349,3 +349,18 @@ fast_cold with the mend stopped with "timestep too small" at 20.02 us
 crossing misses stay listed in signoff/pending. A mend needs a start-up
 that converges at every corner, for example a follower loop whose
 operating point the benches can find.
+
+23. No operating point in int1_reset at slow_cold
+=================================================
+
+After integrator1 was split into its network and OTA (section 21), with no
+device changed, int1_reset at slow_cold found no operating point: gmin
+stepping, source stepping and the transient operating point all failed, and
+the node voltages went to nan. Raising the iteration limit (itl1 1000) or the
+gmin and source steps (100 each) did not help. The plates of the bench's
+next-stage sampling network float while p1 is low, held only by switch
+leakage, which at -40 C leaves them nearly without a DC path. Bench-only
+1 Gohm paths from these plates to vcmi (0.5 ms with the plates) let dynamic
+gmin stepping converge at every corner, and the figures moved by less than
+0.01 mV.
+
