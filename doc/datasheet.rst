@@ -111,7 +111,7 @@ logic_bench (locked)   0 failures         0              RTL         logic_bench
 ota1_gbw               18 to 22 MHz       21.9 MHz       typ         ota1_op
 ota1_gain              >= 60 dB           62.7 dB        slow_hot    ota1_op
 ota1_slew              >= 10 V/us         12.3 V/us      slow_hot    ota1_op
-ota1_iq                15.5 to 61.8 uA    26.4-28.7 uA   all         ota1_op
+ota1_iq                15.5 to 55.6 uA    26.4-28.7 uA   all         ota1_op
 ota1_supply            <= 250 uA          236 uA         fast_cold   ota1_op
 ota1_noise             <= 11 nV/rtHz      10.7 nV/rtHz   slow_hot    ota1_noise
 ota1_flicker           <= 90 nV/rtHz      80.1 nV/rtHz   slow_hot    ota1_noise
