@@ -346,9 +346,10 @@ the vcmi divider kept, int1_step at fast_cold still failed the same way,
 while the earlier bias and OTA2 ran both benches. The whole-circuit run at
 fast_cold with the mend stopped with "timestep too small" at 20.02 us
 (section 18). The bias block and OTA2 are therefore as before, and the three
-crossing misses stay listed in signoff/pending. A mend needs a start-up
-that converges at every corner, for example a follower loop whose
-operating point the benches can find.
+crossing misses stay listed in signoff/pending. The failures came before
+the floating-plate cause of section 23 was found, and whether the same
+bench-only paths would let these benches converge with the mend in place was
+not tried.
 
 23. No operating point in int1_reset at slow_cold
 =================================================
