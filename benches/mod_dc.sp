@@ -38,6 +38,9 @@ vip  inp_src 0 {0.6 + infs*0.25}
 vin  inn_src 0 {0.6 - infs*0.25}
 rip  inp_src vinp 10k
 rin  inn_src vinn 10k
+* pad and source capacitance of the inputs
+xcip vinp 0 cparasitic c=1p
+xcin vinn 0 cparasitic c=1p
 
 * ------------------------------------------------------------------------------
 * Clock and reset, real edges

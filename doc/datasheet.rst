@@ -95,12 +95,18 @@ capacitor.
 The table gives the worst figure of each row over the corners typ,
 slow_hot, slow_cold and fast_cold, from `signoff sim` runs of the named
 bench on the schematic with estimated wire loads. Rows marked locked carry
-the specification's limits. MOD_DC_NOTE
+the specification's limits. The mod_dc rows come from the 222-cycle
+whole-circuit run at +0.25 FS, whose figures at each corner are in the
+README.
 
 =====================  =================  =============  ==========  ==============
 Row                    Limit              Figure         Where       Bench
 =====================  =================  =============  ==========  ==============
-MOD_DC_ROWS
+mod_mean_typ (locked)  <= 0.02 FS         0.0002 FS      typ         mod_dc
+mod_mean (locked)      <= 0.03 FS         0.0041 FS      slow_cold   mod_dc
+int1_swing (locked)    <= 0.4 V           0.304 V        slow_hot    mod_dc
+int2_swing (locked)    <= 0.4 V           0.224 V        slow_cold   mod_dc
+power (locked)         <= 1.2 mW          0.391 mW       typ         mod_dc
 int1_settle (locked)   <= 180 ns          148.4 ns       slow_hot    int1_step
 ota1_pm (locked)       >= 55 deg          70.3 deg       slow_hot    int1_loop
 ota1_cmfb_pm (locked)  >= 45 deg          59.9 deg       slow_hot    ota1_cm_loop

@@ -245,6 +245,46 @@ next: a whole-circuit run that both finishes and keeps its time, for example
 second-order gear with a model of the DAC-path resistor that ngspice
 handles, held against the kit rppd in a block bench.
 
+18. Whole-circuit run on second-order gear
+==========================================
+
+mod_dc now integrates with second-order gear at reltol 1e-4, KLU, a 5 ns
+maximum step and cshunt 1e-15 (1 fF on every node, well below the estimated
+wire loads), the same at every corner. Each run below is one `signoff sim`
+run of mod_dc at one corner (schematic), with 5 to 11 runs sharing the
+8 cores, so the times are those of a loaded machine. A stop is a failed run
+and was not retried.
+
+- Before the changes of sections 19 to 23, at typ: all 222 cycles in
+  58.4 min, mean error 0, int1 and int2 peaks 0.337 and 0.200 V,
+  0.386 mW, and every dout edge 0.34 ns after a clock rise.
+- With the bias and OTA2 mend of section 22: fast_cold stopped with
+  "timestep too small" at 20.02 us (trouble node vinp) after 14 min. The
+  other three corners were ended unfinished when the mend was taken out.
+- Present circuit: typ 54.4 min, slow_hot 52.8 min and slow_cold 55.2 min
+  ran through, and fast_cold stopped at 59.09 us (node ibias) after 38 min.
+- The same with method trap: typ 46.0 min, slow_hot 43.2 min and slow_cold
+  45.6 min ran through, and fast_cold stopped at 58.50 us after 33 min. At
+  typ its int1 peak was 0.275 V against 0.304 V with gear, outside the 5 mV
+  that a change of setting may move it, so trap was not adopted.
+- Present circuit with 1 pF of pad and source capacitance on each input pin
+  in the bench, as the bias pin already had: fast_cold 58.0 min, typ 55.6 min,
+  slow_hot 53.0 min and slow_cold 55.5 min, all through, with mean errors
+  of 0.0002 to 0.0041 FS (slow_cold), int1 peaks up to 0.304 V, int2 peaks
+  up to 0.224 V, 0.391 mW at typ, and every dout edge 0.24 to 0.58 ns after
+  a clock rise. This is the deck that CI runs.
+
+The bench input had been a 10 kohm source into the switch junctions alone,
+about 10 fF, which each p1d edge tied to the 2 pF of Cs1. A real input pin
+carries pad and wiring capacitance, and the deck now gives each input 1 pF.
+Whether the stops came from that node is not known, since fast_cold stopped
+once at vinp and once at ibias. A run that goes through says nothing about
+the next change of netlist or options: every such change moves the stops,
+and the four corners must be run again. The 30 minutes a
+corner that the plan aims at is not reached. Device evaluation of the kit
+flip-flops at every clock edge sets the run time (section 4), and reltol
+1e-3, which would take about 31 minutes, lets held latches flip (section 3).
+
 19. OTA1 flicker noise
 ======================
 

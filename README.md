@@ -28,48 +28,54 @@ loop.
 ## 1. Results
 
 The figures below come from `signoff sim` runs of the named bench on the
-schematic (no block is drawn yet), at the four sign-off corners unless the
-row names fewer. The five mod_dc rows are not met at present: they come
-from the CI run of the earlier comparator sizes (design notes, section 14),
-and with the present sizes the whole-circuit run has not finished at every
-corner (section 17), so these rows are in signoff/pending. In that earlier
-run the mean error is |sinc2 mean - 0.25| of the 200-cycle +0.25 FS run,
-whose means were 0.2500 (typ), 0.2498 (slow_hot), 0.2461 (slow_cold) and
-0.2498 (fast_cold), and power at typ was 0.386 mW (0.315 to 0.445 mW over the
-corners). With the present sizes, one ngspice run of the mod_dc deck at
-fast_cold with second-order gear (schematic) ran through, with a mean error
-of 0.0002 FS, int1 and int2 peaks of 0.330 and 0.197 V and 0.445 mW. Locked
-rows carry the specification's limits.
-The other rows are the project's own; signoff/modulator.toml and the locked
-limits hold all 58 rows (20 locked, 38 the project's own).
-
-The table gives the worst figure of each row and where it occurs.
+schematic with estimated wire loads (no block is drawn yet), at the four
+sign-off corners unless the row names fewer. Locked rows carry the
+specification's limits, and the other rows are the project's own.
+signoff/modulator.toml and the locked limits hold 60 rows (20 locked, 40 the
+project's own). The table gives the worst figure of each row and where it
+occurs.
 
 | Row | Limit | Figure | Where | Bench |
 |-----|-------|--------|-------|-------|
-| mod_mean_typ (locked) | at most 0.02 FS | 0.0000 FS | typ | mod_dc, earlier comparator; pending |
-| mod_mean (locked) | at most 0.03 FS | 0.0039 FS | slow_cold | mod_dc, earlier comparator; pending |
-| int1_swing (locked) | at most 0.4 V | 0.338 V | slow_hot | mod_dc, earlier comparator; pending |
-| int2_swing (locked) | at most 0.4 V | 0.218 V | slow_cold | mod_dc, earlier comparator; pending |
-| power (locked) | at most 1.2 mW | 0.386 mW | typ | mod_dc, earlier comparator; pending |
-| int1_settle (locked) | at most 180 ns | 133.8 ns | slow_cold | int1_step |
-| ota1_pm (locked) | at least 55 deg | 71.8 deg | slow_hot | int1_loop |
-| ota1_cmfb_pm (locked) | at least 45 deg | 67.9 deg | fast_cold | ota1_cm_loop |
-| ota1_offset (locked) | \|mean\| + 3 sigma at most 6 mV | 1.58 mV | typ, 30 samples | ota1_offset |
-| ota1_offset_stretch (stretch) | at most 3 mV | 1.58 mV | typ, 30 samples | ota1_offset |
-| ota2_pm (locked) | at least 55 deg | 63.8 deg | slow_cold | int2_loop |
-| ota2_cmfb_pm (locked) | at least 45 deg | 67.4 deg | slow_hot | ota2_cm_loop |
+| mod_mean_typ (locked) | at most 0.02 FS | 0.0002 FS | typ | mod_dc |
+| mod_mean (locked) | at most 0.03 FS | 0.0041 FS | slow_cold | mod_dc |
+| int1_swing (locked) | at most 0.4 V | 0.304 V | slow_hot | mod_dc |
+| int2_swing (locked) | at most 0.4 V | 0.224 V | slow_cold | mod_dc |
+| power (locked) | at most 1.2 mW | 0.391 mW | typ | mod_dc |
+| int1_settle (locked) | at most 180 ns | 148.4 ns | slow_hot | int1_step |
+| ota1_pm (locked) | at least 55 deg | 70.3 deg | slow_hot | int1_loop |
+| ota1_cmfb_pm (locked) | at least 45 deg | 59.9 deg | slow_hot | ota1_cm_loop |
+| ota1_offset (locked) | \|mean\| + 3 sigma at most 6 mV | 0.84 mV | typ, 30 samples | ota1_offset |
+| ota1_offset_stretch (stretch) | at most 3 mV | 0.84 mV | typ, 30 samples | ota1_offset |
+| ota2_pm (locked) | at least 55 deg | 64.3 deg | slow_cold | int2_loop |
+| ota2_cmfb_pm (locked) | at least 45 deg | 67.7 deg | slow_hot | ota2_cm_loop |
 | logic_bench, logic_reset (locked) | 0 failures, 0 unknown | 0, 0 | RTL in Icarus | logic_bench |
 | model_sndr, model_agreement (locked) | at least 80 dB, at most 0.01 FS | not built | | pending |
 | logic_route, logic_setup, logic_hold (locked) | 0, 0 ns, 0 ns | not built | | pending |
-| ota1_noise | at most 11 nV/rtHz | 10.1 nV/rtHz | slow_hot | ota1_noise (.noise, an estimate) |
-| ota1_iq | 15.5 to 61.8 uA | 29.3 to 32.7 uA | all corners | ota1_op |
-| ota1_gbw | 18 to 22 MHz | 20.2 MHz | typ | ota1_op |
-| ota1_sat, ota2_sat, bias_sat | at least 50 mV | 91, 91, 112 mV | slow_hot | ota1_op, ota2_op, bias_op |
-| int1_reset_sum | at most 10 mV | 5.2 mV | slow_hot | int1_reset |
+| ota1_flicker | at most 90 nV/rtHz at 1 kHz | 80.1 nV/rtHz | slow_hot | ota1_noise (.noise, an estimate) |
+| ota1_noise | at most 11 nV/rtHz | 10.7 nV/rtHz | slow_hot | ota1_noise (.noise, an estimate) |
+| ota1_slew | at least 10 V/us | 12.3 V/us | slow_hot | ota1_op |
+| ota1_iq | 15.5 to 55.6 uA | 26.4 to 28.7 uA | all corners | ota1_op |
+| ota1_gbw | 18 to 22 MHz | 21.9 MHz | typ | ota1_op |
+| ota1_sat, ota2_sat, bias_sat | at least 50 mV | 95, 91, 112 mV | slow_cold, slow_hot, slow_hot | ota1_op, ota2_op, bias_op |
+| int1_reset_sum | at most 10 mV | 6.3 mV | slow_hot | int1_reset |
 | int2_b2 | 0.245 to 0.255 | 0.2503 to 0.2509 | all corners | int2_step |
 | comp_delay | at most 20 ns | 2.30 ns | slow_cold | comp_delay |
+| comp_memory | 1 mV decided right after +-0.4 V | 1 | all corners | comp_delay |
 | clk_nonoverlap | at least 2 ns | 2.84 ns | fast_cold | clk_edges |
+
+The whole-circuit run, mod_dc, converts +0.25 FS for 200 cycles after a
+16-cycle reset. Its figures at each corner are given below, with the time of
+each run on one thread while 7 to 11 runs shared the 8 cores. The mean error
+is |sinc2 mean - 0.25|, and the peaks are the continuous maxima of the
+differential integrator outputs.
+
+| Corner | Sinc2 mean | Mean error | int1 peak | int2 peak | Power | Run time |
+|--------|-----------|------------|-----------|-----------|-------|----------|
+| typ | 0.2498 | 0.0002 FS | 0.304 V | 0.203 V | 0.391 mW | 55.6 min |
+| slow_hot | 0.2498 | 0.0002 FS | 0.304 V | 0.201 V | 0.343 mW | 53.0 min |
+| slow_cold | 0.2459 | 0.0041 FS | 0.286 V | 0.224 V | 0.320 mW | 55.5 min |
+| fast_cold | 0.2498 | 0.0002 FS | 0.299 V | 0.197 V | 0.448 mW | 58.0 min |
 
 ## 2. Tools
 
@@ -84,10 +90,22 @@ requirements.txt (numpy, scipy, pytest).
 
 ## 3. Use
 
-Set up and run the modulator at the typical corner:
+Set up and run the whole modulator at the typical corner:
 
     python3 -m pip install -r requirements.txt
     make typ
+
+`make typ` runs mod_dc, the 222-cycle transistor run, which takes about
+50 minutes on one thread and prints nothing until it ends. It says so when it
+starts. Its figures print at the end and stay in
+build/signoff/modulator.sim.mod_dc/spec/table.md, with the ngspice log in
+build/signoff/modulator.sim.mod_dc/spec/mod_dc/typ/run.log. A block bench
+gives a quick first look in about a minute, for example
+
+    signoff sim signoff/modulator.toml int1_step --corner typ
+
+The behavioural model, which will be the quick run of the whole loop, is not
+built yet.
 
 Run the tests:
 
@@ -112,19 +130,17 @@ The folders below hold the design and its verification.
 
 ## 5. Run times
 
-A 222-cycle mod_dc run (reset, 16 held cycles, then 200 cycles) with
-second-order gear took 42.5 minutes on one thread at each corner, with the
-four corners in parallel on 8 cores. The kit flip-flops set a fine time step
-at every clock edge, and the run needs reltol 1e-4 to keep them right (design
-notes, sections 2 to 4). With the present comparator the deck integrates at
-first order, which takes about four times the steps (22 cycles: 59714 steps
-and 886 s, against 13947 steps and 226 s), so the run needs two to three
-hours a corner. mod_dc has 100 minutes in signoff/modulator.toml, and the CI
-runs ended there unfinished (design notes, section 17). That is far above
-the 15 minutes that the plan allowed. The whole of CI (build, tests,
-sign-off with its planted faults) took 100.5 minutes on 8 cores, most of it
-the mod_dc time-out, and ended SIGNOFF FAIL on the five mod_dc rows, before
-they were listed in signoff/pending.
+mod_dc runs its 222 cycles (two idle, 16 held in reset, 200 converting, a
+little spare) with second-order gear, reltol 1e-4, KLU, a 5 ns maximum step
+and 1 fF on every node, the same at every corner. A run takes 53 to 58
+minutes a corner on one thread (section 1), so mod_dc has 88 minutes, 1.5
+times the slowest corner. The kit flip-flops set a fine time step at every
+clock edge, and looser settings either let held latches flip or stopped
+with "timestep too small" (design notes, sections 2 to 4 and 18). The plan's
+aim of 30 minutes a corner is not reached.
+
+The whole of CI (build, tests, sign-off with its planted faults) runs the
+four mod_dc corners in parallel with the short benches, and .ci/run prints its time on its last line.
 
 ## 6. Open items
 
@@ -132,11 +148,9 @@ signoff/pending lists every row and part that is not met or not built, and
 CI prints it. The behavioural model with its SNDR and agreement rows, the
 logic's OpenROAD flow, the drawn and extracted OTA1 with its own checks of two
 kit rules, and the planted layout and model faults are not built yet. The
-five rows of the whole-circuit run have no figure with the present
-comparator (section 1) and are listed. The
 crossing runs (`make crossings`, recorded in doc/crossings.md) miss three
-rows there, which are listed too. The sign-off therefore ends SIGNOFF OPEN,
-not SIGNOFF PASS.
+rows of the bias block and OTA2 there, which are listed too. The sign-off
+therefore ends SIGNOFF OPEN, not SIGNOFF PASS.
 
 The other documents are doc/datasheet.rst, doc/design_review.rst (the plan
 review with the bench that covers each case) and doc/design_notes.rst (each
