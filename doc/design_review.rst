@@ -32,7 +32,7 @@ now. A case whose bench is not built yet stands in signoff/pending.
      - high
      - One bound on en^2 GBW (1 + Cp/Cs1)^2 at 105 C: en at most
        11 nV/rtHz, GBW 18 to 22 MHz at typ, Cc at least 1.25 pF.
-     - ota1_noise (row ota1_noise, every corner; 10.1 nV/rtHz at
+     - ota1_noise (row ota1_noise, every corner; 10.7 nV/rtHz at
        slow_hot). The model's noise lines are pending with the model.
    * - R2
      - A DAC weight of 0.5 in integrator 2 costs 3 to 7 dB of SQNR, and Cd2
@@ -81,9 +81,10 @@ now. A case whose bench is not built yet stands in signoff/pending.
      - high
      - Bench-only DC paths with a corner far below 1 Hz, a loop probe, the
        Sparse solver, and a bench figure for the operating point.
-     - int1_loop, int2_loop (rows int1_loop_op and int2_loop_op). A
-       transient-operating-point fallback is reported by signoff as a note
-       and was checked in the logs, but the decks do not fail on it.
+     - int1_loop, int2_loop (rows int1_loop_op and int2_loop_op). These
+       benches and the two common-mode benches also read the voltage
+       across every bench-only inductor, so an operating point that fell
+       back to a transient one shows as an error.
    * - R8
      - 0.1% settling is finer than ngspice's default tolerances.
      - high
@@ -97,7 +98,7 @@ now. A case whose bench is not built yet stands in signoff/pending.
      - medium
      - Output NMOS at 3 uA per square or more.
      - ota1_op (rows ota1_gain, ota1_sat) at the corners, and the crossing
-       runs of doc/crossings.md, which give 60.8 dB and 81 mV at the
+       runs of doc/crossings.md, which give 62.3 dB and 72 mV at the
        crossing.
    * - R10
      - A textbook cascode mirror stacks two PMOS drops, 1.13 to 1.26 V
@@ -158,7 +159,9 @@ now. A case whose bench is not built yet stands in signoff/pending.
        clock edges, and first order needs two to three hours a corner.
      - high
      - Second-order gear, reltol 1e-4, KLU, 5 ns maximum step and cshunt
-       1e-15 in the mod_dc deck, the same at every corner.
+       1e-15 in the mod_dc deck, the same at every corner, and 1 pF of
+       pad capacitance on each input pin of the bench (design notes,
+       section 18).
      - mod_dc at the four corners in CI (rows mod_mean_typ, mod_mean,
        int1_swing, int2_swing, power); a stop fails the run.
    * - R14
