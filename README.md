@@ -140,7 +140,10 @@ with "timestep too small" (design notes, sections 2 to 4 and 18). The plan's
 aim of 30 minutes a corner is not reached.
 
 The whole of CI (build, tests, sign-off with its planted faults) runs the
-four mod_dc corners in parallel with the short benches, and .ci/run prints its time on its last line.
+four mod_dc corners in parallel with the short benches. Its last whole run,
+in a clean clone with an empty HOME, took 57.5 minutes (3449 s) on 8 cores
+and ended SIGNOFF OPEN, with 53 of the 58 rows that gate met and the model
+and logic-flow rows open. .ci/run prints its time on its last line.
 
 ## 6. Open items
 
