@@ -348,8 +348,11 @@ margin. Three problems were met.
   with a 10 mV offset or a starting hint. The benches hold the comparator
   clock low, so it loads y2 in its reset state.
 - The split and whole copies of the OTA2 common-mode bench agree to a few
-  nanovolts, which signoff read as a figure with a missing unit prefix. The
-  bench entry lists the figure under as_printed.
+  nanovolts, and the first-integrator loop bench's operating point sits a
+  few microvolts from vcmi at some corners. signoff read both as figures
+  with a missing unit prefix, so both bench entries list them under
+  as_printed. The first OTA2 bench had rounded its figure to 1 uV instead,
+  which hid real values and was taken out.
 - At typ in p1 a break at the OTA1 output gives 82.6 degrees and a break at
   its input 81.3. An ideal test loop gives the same figure at both points,
   so the difference is taken to be reverse transmission through the OTA.

@@ -27,9 +27,11 @@ loop.
 
 ## 1. Results
 
-The figures below come from `signoff sim` runs of the named bench on the
-schematic with estimated wire loads (no block is drawn yet), at the four
-sign-off corners unless the row names fewer. Locked rows carry the
+The figures below come from the whole CI run of commit 8930c19 (`bash
+.ci/run`, whose `signoff run` simulates each named bench on the schematic
+with estimated wire loads; no block is drawn yet), at the four sign-off
+corners unless the row names fewer. Separate `signoff sim` runs of the same
+netlists gave the same figures. Locked rows carry the
 specification's limits, and the other rows are the project's own.
 signoff/modulator.toml and the locked limits hold 60 rows (20 locked, 40 the
 project's own). The table gives the worst figure of each row and where it
@@ -65,8 +67,9 @@ occurs.
 | clk_nonoverlap | at least 2 ns | 2.84 ns | fast_cold | clk_edges |
 
 The whole-circuit run, mod_dc, converts +0.25 FS for 200 cycles after a
-16-cycle reset. Its figures at each corner are given below, with the time of
-each run on one thread while 7 to 11 runs shared the 8 cores. The mean error
+16-cycle reset. Its figures at each corner (schematic, the same CI run) are
+given below, with the time of a separate `signoff sim` run of the same
+netlist on one thread while 7 to 11 runs shared the 8 cores. The mean error
 is |sinc2 mean - 0.25|, and the peaks are the continuous maxima of the
 differential integrator outputs.
 
