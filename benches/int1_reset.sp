@@ -64,9 +64,14 @@ xrsi int_rst_b int_rst vdd 0 sg13g2_inv_1
 * ------------------------------------------------------------------------------
 * Device under test and the next stage's sampling network
 * ------------------------------------------------------------------------------
-xdut vinp vinn refp refn y1p y1n vcmi vcmo ib1
-+ p1 p1b p1d p1db p2 p2b dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
-+ integrator1
+* The integrator is built as in integrator1, with OTA1 from its two sub-blocks
+* joined as in the ota1 top. The drawn OTA1 is flat once extracted, and the
+* tail and pair are probed here.
+xnet vinp vinn refp refn y1p y1n sump sumn vcmi
++    p1 p1b p1d p1db p2 p2b dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
++    int1_net
+xamp  sump sumn y1p y1n vcmo ib1 vc1 x1p x1n vrep vavg vavg vdd 0 ota1_amp
+xcmfb x1p  x1n  vrep vc1 ib1 vdd 0 ota1_cmfb1
 xs2p y1p  b2p p1d p1db vdd 0 tgate wn=1u wp=2u l=0.13u
 xs2n y1n  b2n p1d p1db vdd 0 tgate wn=1u wp=2u l=0.13u
 xc2p t2p  b2p cap_cmim w=18.25u l=18.25u
@@ -82,18 +87,18 @@ rd3p t2p  vcmi 1G
 rd3n t2n  vcmi 1G
 
 .options method=gear reltol=1e-4
-.save v(xdut.sump) v(xdut.sumn) v(vcmi)
+.save v(sump) v(sumn) v(vcmi)
 
 .control
-save v(xdut.sump) v(xdut.sumn) v(vcmi)
-+ @n.xdut.xota.xamp.xmt.nsg13_lv_pmos[vds] @n.xdut.xota.xamp.xmt.nsg13_lv_pmos[vdss]
-+ @n.xdut.xota.xamp.xm1.nsg13_lv_pmos[vds] @n.xdut.xota.xamp.xm1.nsg13_lv_pmos[vdss]
+save v(sump) v(sumn) v(vcmi)
++ @n.xamp.xmt.nsg13_lv_pmos[vds] @n.xamp.xmt.nsg13_lv_pmos[vdss]
++ @n.xamp.xm1.nsg13_lv_pmos[vds] @n.xamp.xm1.nsg13_lv_pmos[vdss]
 tran 0.5n $&tstop 0 1n
 
 * tail and pair headroom at the end of reset
 let before = release - 5n
-let tail = 1e3*(@n.xdut.xota.xamp.xmt.nsg13_lv_pmos[vds] - @n.xdut.xota.xamp.xmt.nsg13_lv_pmos[vdss])
-let pair = 1e3*(@n.xdut.xota.xamp.xm1.nsg13_lv_pmos[vds] - @n.xdut.xota.xamp.xm1.nsg13_lv_pmos[vdss])
+let tail = 1e3*(@n.xamp.xmt.nsg13_lv_pmos[vds] - @n.xamp.xmt.nsg13_lv_pmos[vdss])
+let pair = 1e3*(@n.xamp.xm1.nsg13_lv_pmos[vds] - @n.xamp.xm1.nsg13_lv_pmos[vdss])
 meas tran tail_end find tail at=$&before
 meas tran pair_end find pair at=$&before
 let tail_margin_mv = tail_end
@@ -104,8 +109,8 @@ echo "tail_margin_mv = $&tail_margin_mv"
 
 * summing nodes one period after release
 let at = release + period
-meas tran sp find v(xdut.sump) at=$&at
-meas tran sn find v(xdut.sumn) at=$&at
+meas tran sp find v(sump) at=$&at
+meas tran sn find v(sumn) at=$&at
 meas tran vc find v(vcmi) at=$&at
 let ep = abs(sp - vc)
 let en = abs(sn - vc)

@@ -69,7 +69,6 @@ xneta vinp vinn refp refn yap yan sap san vcmi
 +     int1_net
 xampa sap   san   yap   yan   vcmo  ib1a  vc1o  x1po  x1no  vrepo vavgd vavgl vdd 0 ota1_amp
 xcmfa x1po  x1no  vrepo vc1o  ib1a  vdd   0     ota1_cmfb1
-xwvca vc1o  0     cparasitic c=10f
 vtp   vavgl vavgd dc 0 ac 1
 itp   0     vavgd dc 0 ac 0
 
@@ -87,7 +86,6 @@ xnetb vinp vinn refp refn ybp ybn sbp sbn vcmi
 +     int1_net
 xampb sbp   sbn   ybp   ybn   vcmo  ib1b  vc1a  x1p   x1n   vrep  vavgb vavgb vdd 0 ota1_amp
 xcmfb x1p   x1n   vrep  vc1c  ib1b  vdd   0     ota1_cmfb1
-xwvcb vc1c  0     cparasitic c=10f
 vt1   vc1a  vc1c  dc 0 ac 0
 it1   0     vc1c  dc 0 ac 0
 

@@ -50,6 +50,30 @@ xwon  on    0     cparasitic c=20f
 xdut  inp   inn   op   on   vcmo ib1 vdd 0 ota1
 
 * ------------------------------------------------------------------------------
+* Operating-point copy from the sub-blocks, on its own supply
+* ------------------------------------------------------------------------------
+* The drawn OTA1 is flat once extracted and its devices are renumbered, so the
+* saturation margin and quiescent current are probed on this copy, built as in
+* the ota1 top. It has the DC feedback and load of xdut and no AC input.
+
+vddq  vddq  0     {vdd}
+ibq   ibq   0     10u
+ribq  ibq   0     20meg
+cibq  ibq   0     50f
+rfpq  opq   innq  1meg
+rgpq  innq  0     1meg
+rfnq  onq   inpq  1meg
+rgnq  inpq  0     1meg
+xcipq opq   lpq   cap_cmim w=73u l=73u
+xcspq lpq   0     cap_cmim w=36.5u l=36.5u
+xcinq onq   lnq   cap_cmim w=73u l=73u
+xcsnq lnq   0     cap_cmim w=36.5u l=36.5u
+rlpq  lpq   0     1T
+rlnq  lnq   0     1T
+xamp  inpq  innq  opq  onq  vcmo ibq vc1 x1p x1n vrep vavg vavg vddq 0 ota1_amp
+xcmfb x1p   x1n   vrep vc1  ibq  vddq 0  ota1_cmfb1
+
+* ------------------------------------------------------------------------------
 * Slew copy on its own supply
 * ------------------------------------------------------------------------------
 * Resistive 1:2 feedback whose feet step by 0.4 V, so the output difference
@@ -85,28 +109,27 @@ xslew inps  inns  ops  ons  vcmo ibs vdds 0 ota1
 set noaskquit
 op
 
-* Saturation margin is vds - vdss as PSP reports them through OSDI. The
-* instance paths are the schematic's, so a drawn OTA1 runs this with --schematic.
+* Saturation margin is vds - vdss as PSP reports them through OSDI.
 let worst = 1
 foreach dev xamp.xmb0 xamp.xmbr xamp.xmbn0 xamp.xmt xamp.xm1 xamp.xm2 xamp.xmpdp xamp.xmpop xamp.xmpdn xamp.xmpon xamp.xmpdd xcmfb.xmt xcmfb.xma xcmfb.xmb xcmfb.xmc
-  let margin = @n.xdut.{$dev}.nsg13_lv_pmos[vds]-@n.xdut.{$dev}.nsg13_lv_pmos[vdss]
+  let margin = @n.{$dev}.nsg13_lv_pmos[vds]-@n.{$dev}.nsg13_lv_pmos[vdss]
   echo "sat $dev: $&margin V"
   if margin < worst
     let worst = margin
   end
 end
 foreach dev xamp.xmrep xamp.xmbn xamp.xm3 xamp.xm4 xamp.xmnop xamp.xmnmp xamp.xmnon xamp.xmnmn xamp.xmt2p xamp.xmcap xamp.xmcbp xamp.xmt2n xamp.xmcan xamp.xmcbn xcmfb.xmd xcmfb.xmdd
-  let margin = @n.xdut.{$dev}.nsg13_lv_nmos[vds]-@n.xdut.{$dev}.nsg13_lv_nmos[vdss]
+  let margin = @n.{$dev}.nsg13_lv_nmos[vds]-@n.{$dev}.nsg13_lv_nmos[vdss]
   echo "sat $dev: $&margin V"
   if margin < worst
     let worst = margin
   end
 end
 let sat = 1e3*worst
-let iq = 1e6*@n.xdut.xamp.xmnop.nsg13_lv_nmos[ids]
+let iq = 1e6*@n.xamp.xmnop.nsg13_lv_nmos[ids]
 let supply = -1e6*i(vdd)
 let cmout = 1e3*((v(op)+v(on))/2-v(vcmo))
-let x1cm = 1e3*((v(xdut.x1p)+v(xdut.x1n))/2-v(xdut.vrep))
+let x1cm = 1e3*((v(x1p)+v(x1n))/2-v(vrep))
 let vcmin = (v(inp)+v(inn))/2
 set sat = $&sat
 set iq = $&iq
