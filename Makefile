@@ -5,11 +5,30 @@
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all test typ signoff crossings clean
+.PHONY: all test typ signoff layout crossings clean
 
-all: rtl
+all: rtl layout
 
 include flow/rtl.mk
+
+# ------------------------------------------------------------------------------
+# Drawn OTA1
+# ------------------------------------------------------------------------------
+# The GDS and the extraction stay in build/. The layout plot in doc/ is
+# rewritten with them.
+
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+OTA1_SOURCES := ip/ota1.spice ip/ota1_amp.spice ip/ota1_cmfb1.spice
+
+layout: build/extracted/ota1_merged.spice
+
+build/layout/ota1.gds: layout/ota1.py
+	mkdir -p build/layout
+	$(KLAYOUT) -r layout/ota1.py -rd gds=$@ -rd png=doc/ota1_layout.png
+
+build/extracted/ota1_merged.spice: build/layout/ota1.gds $(OTA1_SOURCES) layout/merge_fingers.py
+	signoff extract signoff/ota1.toml ota1 -D merged=
+	$(PYTHON) layout/merge_fingers.py build/extracted/ota1.spice $@
 
 # ------------------------------------------------------------------------------
 # Tests and runs
@@ -26,6 +45,7 @@ typ: all
 	signoff sim signoff/modulator.toml mod_dc --corner typ
 
 signoff: all
+	signoff run signoff/ota1.toml
 	signoff run signoff/modulator.toml
 
 # ------------------------------------------------------------------------------

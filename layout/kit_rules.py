@@ -94,6 +94,38 @@ def load(path, cell_name):
     return layout, top
 
 
+def check_ports(path, layout, top):
+    """Every port of the cell's subcircuit in the simulated netlist must be
+    labelled in the GDS, so that the figures belong to the cell simulated."""
+    try:
+        with open(path) as stream:
+            lines = stream.read().splitlines()
+    except OSError as error:
+        fail(f"{path}: {error}")
+    ports = None
+    for number, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == top.name:
+            ports = fields[2:]
+            for more in lines[number + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            break
+    if ports is None:
+        fail(f"{path}: no subcircuit {top.name}")
+    ports = [port for port in ports if "=" not in port]
+
+    labels = set()
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels.add(shape.text_string)
+    missing = [port for port in ports if port not in labels]
+    if missing:
+        fail(f"{top.name}: ports of the netlist not labelled in the GDS: {' '.join(missing)}")
+
+
 def flat(layout, top, layer):
     index = layout.find_layer(*layer)
     if index is None:
@@ -191,9 +223,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("--cell")
+    parser.add_argument("--netlist")
     options = parser.parse_args()
 
     layout, top = load(options.gds, options.cell)
+    if options.netlist:
+        check_ports(options.netlist, layout, top)
     distance = tie_distance(layout, top)
     errors, worst = wide_spacing(layout, top)
 

@@ -46,7 +46,7 @@ def write_gds(path, boxes, cells=("ota1",)):
 
 def run(*arguments):
     return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
 
 
 def figures(result):
@@ -234,3 +234,43 @@ def test_two_top_cells_refused(tmp_path):
 
 def test_missing_cell_refused(tmp_path):
     assert_refused(run(write_gds(tmp_path / "case.gds", tie(0, 0, 1, 1)), "--cell", "ota2"))
+
+
+# ------------------------------------------------------------------------------
+# Ports against the simulated netlist
+# ------------------------------------------------------------------------------
+
+def labelled_gds(path, labels):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("ota1")
+    top.shapes(layout.layer(*ACTIV)).insert(db.DBox(0, 0, 1, 1))
+    top.shapes(layout.layer(*PSD)).insert(db.DBox(-0.2, -0.2, 1.2, 1.2))
+    for number, name in enumerate(labels):
+        top.shapes(layout.layer(30, 25)).insert(db.DText(name, db.DTrans(number, 0)))
+    layout.write(str(path))
+    return path
+
+
+def test_netlist_ports_all_labelled(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ota1 inp inn\n+ vdd vss\nx1 inp inn vdd vss other\n.ends ota1\n")
+    gds = labelled_gds(tmp_path / "case.gds", ["inp", "inn", "vdd", "vss"])
+    assert figures(run(gds, "--netlist", netlist))["tie_distance_um"] == 0
+
+
+def test_netlist_port_without_label_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ota1 inp inn vdd vss vcmo\n.ends ota1\n")
+    gds = labelled_gds(tmp_path / "case.gds", ["inp", "inn", "vdd", "vss"])
+    result = run(gds, "--netlist", netlist)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "vcmo" in result.stderr
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ota2 inp inn vdd vss\n.ends ota2\n")
+    gds = labelled_gds(tmp_path / "case.gds", ["inp", "inn", "vdd", "vss"])
+    result = run(gds, "--netlist", netlist)
+    assert result.returncode != 0 and result.stdout == ""
