@@ -106,6 +106,12 @@ xcmp  y2p   y2n   clkc  q     qb    vdd   0     comparator
 
 lsump s1p   vcmi  1T
 lsumn s1n   vcmi  1T
+
+* The Cd2 left plates float while p1 and the DAC phases are low. They go to
+* vcmi through 1 Gohm, 0.25 ms with Cd2, because at slow_cold switch leakage
+* alone leaves the reset operating point without a solution.
+rfdp  xint2.dlp vcmi 1G
+rfdn  xint2.dln vcmi 1G
 ls2p  xint2.sump vcmi 1e15
 ls2n  xint2.sumn vcmi 1e15
 ecm2  cm2dc 0     vol='v(xint2.xota.vbnref) + 0.5*(v(y2p)+v(y2n)) - v(vcmo)'

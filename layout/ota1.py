@@ -78,14 +78,14 @@ DEVICES = {
     "xmd":   ("n", 2.65,  6.0,  1, "vc1",  "vc1",  "vss"),
     "xmdd":  ("n", 2.65,  6.0,  1, "dum",  "dum",  "vss"),
     # class-AB output NMOS and the replica
-    "xmnop": ("n", 1.5,   1.5,  1, "outp", "x1p",  "vss"),
-    "xmnon": ("n", 1.5,   1.5,  1, "outn", "x1n",  "vss"),
+    "xmnop": ("n", 3.0,   1.5,  1, "outp", "x1p",  "vss"),
+    "xmnon": ("n", 3.0,   1.5,  1, "outn", "x1n",  "vss"),
     "xmnmp": ("n", 2.625, 1.5,  1, "gpp",  "x1n",  "vss"),
     "xmnmn": ("n", 2.625, 1.5,  1, "gpn",  "x1p",  "vss"),
     "xmrep": ("n", 1.5,   1.5,  1, "vrep", "vrep", "vss"),
     # CMFB2 tails and their bias diode
-    "xmt2p": ("n", 2.5,   0.5,  1, "t2p",  "vbn",  "vss"),
-    "xmt2n": ("n", 2.5,   0.5,  1, "t2n",  "vbn",  "vss"),
+    "xmt2p": ("n", 5.0,   0.5,  1, "t2p",  "vbn",  "vss"),
+    "xmt2n": ("n", 5.0,   0.5,  1, "t2n",  "vbn",  "vss"),
     "xmbn":  ("n", 2.5,   0.5,  1, "vbn",  "vbn",  "vss"),
     # CMFB2 pairs
     "xmcap": ("n", 12.5,  1.0,  1, "gdum", "vavg", "t2p"),
@@ -134,13 +134,18 @@ ROWS = [
     dict(kind="n", rail="vss", tap="ptap1", length=1.0, dummy=12.5,
          units="d abbaceecceecabba d",
          key=dict(a="xmcap", b="xmcbp", c="xmcan", e="xmcbn")),
-    # CMFB2 tails around their bias diode, one finger each
+    # CMFB2 tails either side of their bias diode. A tail split into two
+    # 2.5u fingers runs 0.9 dB less common-mode gain at slow_hot (narrow
+    # fingers), so each stays one 5u finger.
     dict(kind="n", rail="vss", tap="ptap1", length=0.5, dummy=2.5,
-         units="d TUBUT d", key=dict(T="xmt2p", U="xmt2n", B="xmbn")),
-    # Output NMOS. The two output devices alternate in a mirrored pattern,
-    # and each cross mirror sits beside the replica in the middle.
-    dict(kind="n", rail="vss", tap="ptap1", length=1.5, dummy=1.5,
-         units="d PNNPNP mRn PNPNNP d",
+         units="d TBU d", key=dict(T="xmt2p", U="xmt2n", B="xmbn")),
+    # Output NMOS, three 3u fingers each. Both output devices have their
+    # centroid on the replica in the middle, and the cross mirrors sit at
+    # equal distances either side. Six 1.5u fingers would allow a mirrored
+    # row, but their narrow-width shift moves the output quiescent current
+    # and with it the output common mode by 13 mV.
+    dict(kind="n", rail="vss", tap="ptap1", length=1.5, dummy=3.0,
+         units="d NPmPRNnNP d",
          key=dict(P="xmnop", N="xmnon", m="xmnmp", n="xmnmn", R="xmrep")),
     # First-stage loads in two rows that swap A and B, so both are
     # common-centroid in x and y, with the CMFB1 diode and its dummy on the
@@ -288,6 +293,9 @@ def guard_ring(left, right, bottom, top_y):
 # Passives
 # ------------------------------------------------------------------------------
 
+MILLER = 70.0              # side of each Miller capacitor
+
+
 def passive_row(y):
     """Nulling resistors, then the Miller and averaging capacitors with the
     averaging resistors. Every terminal drops to a Metal2 track."""
@@ -305,9 +313,9 @@ def passive_row(y):
     band_y = resistor_y + 5.6 + 12.0
     for sign, out, cz, rz_top in ((-1, "outp", "czp", None), (1, "outn", "czn", None)):
         small_x = sign * 1.5 + (-10.0 if sign < 0 else 0.0)
-        big_x = sign * 14.0 + (-68.0 if sign < 0 else 0.0)
-        serp_x = sign * 89.0 + (-13.42 if sign < 0 else 0.0)
-        for cap_x, size, plus, minus in ((small_x, 10.0, out, "vavg"), (big_x, 68.0, cz, out)):
+        big_x = sign * 14.0 + (-MILLER if sign < 0 else 0.0)
+        serp_x = sign * (MILLER + 21.0) + (-13.42 if sign < 0 else 0.0)
+        for cap_x, size, plus, minus in ((small_x, 10.0, out, "vavg"), (big_x, MILLER, cz, out)):
             terminals += capacitor(cap_x, band_y, size, plus, minus)
         if sign < 0:
             pcell("rppd", serp_x, band_y + 0.71, w="0.5u", l="76u", b="19")
