@@ -20,7 +20,7 @@ include flow/rtl.mk
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 OTA1_SOURCES := ip/ota1.spice ip/ota1_amp.spice ip/ota1_cmfb1.spice
 
-layout: build/extracted/ota1_merged.spice
+layout: build/extracted/ota1_open.spice
 
 build/layout/ota1.gds: layout/ota1.py
 	mkdir -p build/layout
@@ -29,6 +29,9 @@ build/layout/ota1.gds: layout/ota1.py
 build/extracted/ota1_merged.spice: build/layout/ota1.gds $(OTA1_SOURCES) layout/merge_fingers.py
 	signoff extract signoff/ota1.toml ota1 -D merged=
 	$(PYTHON) layout/merge_fingers.py build/extracted/ota1.spice $@
+
+build/extracted/ota1_open.spice: build/extracted/ota1_merged.spice layout/break_loops.py
+	$(PYTHON) layout/break_loops.py $< $@
 
 # ------------------------------------------------------------------------------
 # Tests and runs

@@ -58,8 +58,9 @@ vclk  clkc      0 0
 * ------------------------------------------------------------------------------
 * Copy a: output common-mode loop, broken at the averaged output
 * ------------------------------------------------------------------------------
-* OTA1 is built from its two sub-blocks. The probe sits between the resistive
-* averager (vavgd, driver side) and the CMFB2 pair gates (vavgl).
+* ota1_open is the extracted OTA1 with both loops ending on ports. The probe
+* sits between the resistive averager (vavgd, driver side) and the CMFB2
+* pair gates (vavgl).
 
 ib1a  ib1a  0     10u
 rib1a ib1a  0     20meg
@@ -67,8 +68,7 @@ cib1a ib1a  0     50f
 xneta vinp vinn refp refn yap yan sap san vcmi
 +     p1 p1b p1d p1db p2 p2b dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
 +     int1_net
-xampa sap   san   yap   yan   vcmo  ib1a  vc1o  x1po  x1no  vrepo vavgd vavgl vdd 0 ota1_amp
-xcmfa x1po  x1no  vrepo vc1o  ib1a  vdd   0     ota1_cmfb1
+xopa  sap   san   yap   yan   vcmo  ib1a  vdd   0     vc1o  vc1o  vavgd vavgl ota1_open
 vtp   vavgl vavgd dc 0 ac 1
 itp   0     vavgd dc 0 ac 0
 
@@ -84,8 +84,7 @@ cib1b ib1b  0     50f
 xnetb vinp vinn refp refn ybp ybn sbp sbn vcmi
 +     p1 p1b p1d p1db p2 p2b dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
 +     int1_net
-xampb sbp   sbn   ybp   ybn   vcmo  ib1b  vc1a  x1p   x1n   vrep  vavgb vavgb vdd 0 ota1_amp
-xcmfb x1p   x1n   vrep  vc1c  ib1b  vdd   0     ota1_cmfb1
+xopb  sbp   sbn   ybp   ybn   vcmo  ib1b  vdd   0     vc1c  vc1a  vavgb vavgb ota1_open
 vt1   vc1a  vc1c  dc 0 ac 0
 it1   0     vc1c  dc 0 ac 0
 

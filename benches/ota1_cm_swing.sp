@@ -45,8 +45,9 @@ xdut  inp   inn   op    on    vcmo  ib1   vdd  0    ota1
 * ------------------------------------------------------------------------------
 * Copy with the output CM loop open at vavg, for the loop gain
 * ------------------------------------------------------------------------------
-* The OTA1 sub-blocks are instantiated apart, in the same feedback. The probe
-* sits between the resistive averager (vavgd) and the CMFB2 pair gates (vavgl).
+* ota1_open is the extracted OTA1 with its loops ending on ports, in the same
+* feedback. The probe sits between the resistive averager (vavgd) and the
+* CMFB2 pair gates (vavgl).
 
 ib1b  ib1b  0     10u
 rib1b ib1b  0     20meg
@@ -61,8 +62,7 @@ xcinb onb   lnb   cap_cmim w=73u l=73u
 xcsnb lnb   0     cap_cmim w=36.5u l=36.5u
 rlpb  lpb   0     1T
 rlnb  lnb   0     1T
-xamp  inpb  innb  opb   onb   vcmo  ib1b  vc1  x1p  x1n  vrep vavgd vavgl vdd 0 ota1_amp
-xcmfb x1p   x1n   vrep  vc1   ib1b  vdd   0    ota1_cmfb1
+xopen inpb  innb  opb   onb   vcmo  ib1b  vdd   0    vc1b  vc1b  vavgd vavgl ota1_open
 vtp   vavgl vavgd dc 0 ac 0
 itp   0     vavgd dc 0 ac 0
 

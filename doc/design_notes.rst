@@ -408,3 +408,97 @@ leakage, which at -40 C leaves them nearly without a DC path. Bench-only
 gmin stepping converge at every corner, and the figures moved by less than
 0.01 mV.
 
+
+24. One device a finger in the extraction
+=========================================
+
+Magic writes one device for every drawn finger, so the first extraction of
+the drawn OTA1 held 185 MOS devices where the schematic has 31, among them
+52 for the tail alone. Every device is evaluated at every Newton iteration
+of the whole-circuit run, which already takes 53 to 58 minutes a corner
+with about 600 MOS, so the extra 154 devices would have lengthened it by
+about a quarter. layout/merge_fingers.py merges the fingers that share all four nets,
+length and finger width into one device with the summed width, ng set to
+their count and summed junction areas and perimeters, which is how the
+schematic writes them, and leaves out the dummies whose four terminals sit
+on one rail. The signed-off extraction is that merged netlist, with every
+wiring capacitor of Magic's unchanged (1337 fF).
+
+25. Finger counts of the drawn OTA1
+===================================
+
+The arrays need finger counts that divide into their patterns. The input
+pair went from 26 fingers of 8 um to 16 fingers of 13 um, four units of four
+a side in the ABBA and BAAB rows, and the CMFB2 pairs from 5 fingers of
+10 um to 4 fingers of 12.5 um. Two other splits were tried and taken back.
+The output NMOS drawn as six 1.5 um fingers (for a mirrored row) lowered the
+class-AB quiescent current from 27.8 to 25.5 uA at typ through the
+narrow-width shift, which moved the output common mode: ota1_cm_swing read
+23.4 mV at typ and 23.8 mV at fast_cold against its 20 mV row. The CMFB2
+tails drawn as two 2.5 um fingers lowered the output common-mode loop gain
+to 19.5 dB at slow_hot against its 20 dB row. Both now keep their schematic
+fingers: the output NMOS three 3 um fingers in a common-centroid row that
+is not mirrored, the tails one 5 um finger either side of their diode.
+ota1_cm_swing then reads 14.2 mV at fast_cold and 20.25 dB at slow_hot.
+
+26. GBW above its window without the estimated wire loads
+=========================================================
+
+The extraction replaces OTA1's estimated wire loads, 120 fF on each output
+among them. Without them the schematic read 22.28 MHz of loaded unity-gain
+bandwidth at typ, and the extraction with the final fingers 22.33 MHz,
+both above the 22 MHz edge of the typical window (21.94 MHz before). The
+extracted output nets carry 105 to 110 fF. The Miller capacitors went from
+68 um to 70 um a side (6.9 to 7.35 pF), which gives 21.33 MHz at typ on the
+extraction, 11.7 V/us of slew at slow_hot (row at least 10) and 152.8 ns of
+settling at slow_hot (row at most 180).
+
+27. No reset operating point in int1_loop with the extracted OTA1
+==================================================================
+
+With the extracted OTA1, int1_loop at slow_cold found no operating point in
+its reset state: gmin stepping, source stepping and the transient operating
+point all failed, while p1 and p2 converged. The schematic ran the same
+bench. The left plates of Cd2 in the second integrator float while p1 and
+both DAC phases are low, joined to each other by the p1d switch and held
+only by switch leakage. Dropping the extraction's junction areas also let
+the bench converge, and dropping its floating resistor-body nets did not, so
+the bench was on the edge rather than the extraction wrong. Bench-only
+1 Gohm paths from the two plates to vcmi (0.25 ms with Cd2) let every state
+converge at every corner, and at slow_cold p1 and p2 read the same margins
+as without them (92.28 and 98.17 degrees).
+
+28. Drawing faults met in the first layout
+==========================================
+
+The first GDS from the script passed LVS and failed the kit's deck in three
+places. The ntap1 strips of the input pair's guard ring overlapped at the
+corners, where their contact columns merged into bars (CntB.a and CntB.b);
+the ring's sides now stop short of the top and bottom strips and Metal1
+closes the gaps. The Via1 cuts along each tap strip landed on the cuts of
+the source strips above it and merged (V1.a and V1.b); a tap cut is now left
+out within 0.7 um of a source strip. The 1 um ntap1 strip under each PMOS
+row came within 0.13 um of the first track's landing pads (M1.b); the
+tracks now start 1.2 um above the tap.
+
+29. Benches that stay on the schematic
+======================================
+
+The extraction is one flat subcircuit, so benches cannot probe OTA1's
+devices in it or break its loops between its sub-blocks. ota1_amp and
+ota1_cmfb1 are therefore cells of their own beside ota1: ota1_op reads the
+saturation margin and the quiescent current from a second OTA1 built from
+them, and int1_reset probes the tail and pair of such a copy. The loop
+benches at first broke the loops between the schematic sub-blocks as well.
+They now use ota1_open, which layout/break_loops.py writes from the
+extraction by moving the gates of the two loads to a port vc1_load and the
+gates of the two CMFB2 pairs to a port vavg_sense, with all wiring left on
+the driving side. Tied together the ports give the extracted OTA1 again:
+the open copies agree with the whole one to 2e-6 mV in ota1_cm_loop and
+3e-7 mV in ota1_cm_swing. The output loop margin reads 60.2 degrees at
+slow_hot on the extraction against 61.1 on the sub-blocks, and the output
+loop gain at 1 kHz at full swing (ota1_cm_swing) is the same to 1e-4 dB. ota1_offset was to
+stay on the schematic too, but signoff measures its locked row only on a
+bench that holds ota1, so it runs on the extraction. Each merged device
+there is one instance with the schematic's size and takes one mismatch
+draw, as in the schematic.

@@ -13,7 +13,8 @@ The plan was read by reviewers who had no part in it, working concrete cases
 by hand and by ideal difference-equation runs. A second reading added cases
 S1 to S4. The first cut was then reviewed from its netlists, benches and
 runs (R11 to R16), and the revised noise, CPU and verification budgets were
-read once more (R17 to R20). The table below gives each failing case, its
+read once more (R17 to R20). Since OTA1 is drawn, the benches named below
+simulate its extraction wherever they instantiate it. The table below gives each failing case, its
 severity, the fix taken into the design and the bench or run that covers it
 now. A case whose bench is not built yet stands in signoff/pending.
 
@@ -140,9 +141,10 @@ now. A case whose bench is not built yet stands in signoff/pending.
        slow_hot leaves the modulator near 79 dB at slow_hot.
      - high
      - Pair 208 um/1.45 um and loads 69 um/6 um (five and four times the
-       area), tail 104 uA, Cc 6.9 pF, nulling resistor 3.0 kohm.
-     - ota1_noise (row ota1_flicker, at most 90 nV/rtHz at every corner;
-       80.1 at slow_hot). The noise budget in the datasheet, section 6.
+       area), tail 104 uA, nulling resistor 3.0 kohm, Cc 6.9 pF and, since
+       OTA1 is drawn, 7.35 pF (design notes, section 26).
+     - ota1_noise on the extracted OTA1 (row ota1_flicker, at most
+       90 nV/rtHz at every corner; 80.1 at slow_hot). The noise budget in the datasheet, section 6.
        The model's noise lines are pending with the model.
    * - R12
      - The loop benches used their own copy of the integrator networks,

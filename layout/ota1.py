@@ -179,8 +179,7 @@ ROWS = [
          key=dict(O="xmpop", P="xmpdp", G="xmpdd", o="xmpon", p="xmpdn")),
 ]
 
-tracks = {}                 # net -> [(y, x_min, x_max)]
-trunk_marks = {}            # net -> [y] for extra trunk contacts
+tracks = {}                 # (net, y) -> x of every via on that track
 
 
 def add_track(net, y, x):
@@ -311,7 +310,7 @@ def passive_row(y):
 
     # capacitor band: averaging resistor, Cc, averaging capacitor, mirrored
     band_y = resistor_y + 5.6 + 12.0
-    for sign, out, cz, rz_top in ((-1, "outp", "czp", None), (1, "outn", "czn", None)):
+    for sign, out, cz in ((-1, "outp", "czp"), (1, "outn", "czn")):
         small_x = sign * 1.5 + (-10.0 if sign < 0 else 0.0)
         big_x = sign * 14.0 + (-MILLER if sign < 0 else 0.0)
         serp_x = sign * (MILLER + 21.0) + (-13.42 if sign < 0 else 0.0)

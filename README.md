@@ -27,15 +27,19 @@ loop.
 
 ## 1. Results
 
-The figures below come from the whole CI run of commit 8930c19 (`bash
-.ci/run`, whose `signoff run` simulates each named bench on the schematic
-with estimated wire loads; no block is drawn yet), at the four sign-off
-corners unless the row names fewer. Separate `signoff sim` runs of the same
-netlists gave the same figures. Locked rows carry the
-specification's limits, and the other rows are the project's own.
-signoff/modulator.toml and the locked limits hold 60 rows (20 locked, 40 the
-project's own). The table gives the worst figure of each row and where it
-occurs.
+OTA1, with both of its common-mode loops, is drawn (layout/ota1.py) and
+every bench that instantiates it simulates its extraction; the other blocks
+are simulated from their schematics with estimated wire loads. The figures
+below come from `signoff sim` runs of commit 712afde at the four sign-off
+corners unless the row names fewer (mod_dc: see the table after this one).
+Rows marked (schematic) read OTA1's schematic sub-blocks, because a bench
+cannot probe a device of the flat extraction. The common-mode loop benches
+break OTA1's two loops in ota1_open, the same extraction with both loops
+ending on ports (layout/break_loops.py). Locked rows carry the specification's limits, and the other
+rows are the project's own. signoff/modulator.toml and the locked limits
+hold 60 rows (20 locked, 40 the project's own), and signoff/ota1.toml holds
+the drawn OTA1's locked row and three rows of the project's own. The table
+gives the worst figure of each row and where it occurs.
 
 | Row | Limit | Figure | Where | Bench |
 |-----|-------|--------|-------|-------|
@@ -44,23 +48,27 @@ occurs.
 | int1_swing (locked) | at most 0.4 V | 0.304 V | slow_hot | mod_dc |
 | int2_swing (locked) | at most 0.4 V | 0.224 V | slow_cold | mod_dc |
 | power (locked) | at most 1.2 mW | 0.391 mW | typ | mod_dc |
-| int1_settle (locked) | at most 180 ns | 148.4 ns | slow_hot | int1_step |
-| ota1_pm (locked) | at least 55 deg | 70.3 deg | slow_hot | int1_loop |
-| ota1_cmfb_pm (locked) | at least 45 deg | 59.9 deg | slow_hot | ota1_cm_loop |
-| ota1_offset (locked) | \|mean\| + 3 sigma at most 6 mV | 0.84 mV | typ, 30 samples | ota1_offset |
-| ota1_offset_stretch (stretch) | at most 3 mV | 0.84 mV | typ, 30 samples | ota1_offset |
+| int1_settle (locked) | at most 180 ns | 152.8 ns | slow_hot | int1_step |
+| ota1_pm (locked) | at least 55 deg | 71.0 deg | slow_hot | int1_loop |
+| ota1_pm_drawn (locked, signoff/ota1.toml) | at least 55 deg | 70.3 deg | slow_hot | OTA1 alone with its feedback capacitors |
+| ota1_cmfb_pm (locked) | at least 45 deg | 60.2 deg | slow_hot | ota1_cm_loop |
+| ota1_offset (locked) | \|mean\| + 3 sigma at most 6 mV | 1.01 mV | slow_hot, 30 samples | ota1_offset |
+| ota1_offset_stretch (stretch) | at most 3 mV | 1.01 mV | slow_hot, 30 samples | ota1_offset |
 | ota2_pm (locked) | at least 55 deg | 64.3 deg | slow_cold | int2_loop |
 | ota2_cmfb_pm (locked) | at least 45 deg | 67.7 deg | slow_hot | ota2_cm_loop |
 | logic_bench, logic_reset (locked) | 0 failures, 0 unknown | 0, 0 | RTL in Icarus | logic_bench |
 | model_sndr, model_agreement (locked) | at least 80 dB, at most 0.01 FS | not built | | pending |
 | logic_route, logic_setup, logic_hold (locked) | 0, 0 ns, 0 ns | not built | | pending |
 | ota1_flicker | at most 90 nV/rtHz at 1 kHz | 80.1 nV/rtHz | slow_hot | ota1_noise (.noise, an estimate) |
-| ota1_noise | at most 11 nV/rtHz | 10.7 nV/rtHz | slow_hot | ota1_noise (.noise, an estimate) |
-| ota1_slew | at least 10 V/us | 12.3 V/us | slow_hot | ota1_op |
-| ota1_iq | 15.5 to 55.6 uA | 26.4 to 28.7 uA | all corners | ota1_op |
-| ota1_gbw | 18 to 22 MHz | 21.9 MHz | typ | ota1_op |
-| ota1_sat, ota2_sat, bias_sat | at least 50 mV | 95, 91, 112 mV | slow_cold, slow_hot, slow_hot | ota1_op, ota2_op, bias_op |
-| int1_reset_sum | at most 10 mV | 6.3 mV | slow_hot | int1_reset |
+| ota1_noise | at most 11 nV/rtHz | 10.8 nV/rtHz | slow_hot | ota1_noise (.noise, an estimate) |
+| ota1_slew | at least 10 V/us | 11.7 V/us | slow_hot | ota1_op |
+| ota1_iq (schematic) | 15.5 to 55.6 uA | 26.4 to 28.6 uA | all corners | ota1_op |
+| ota1_gbw | 18 to 22 MHz | 21.3 MHz | typ | ota1_op |
+| ota1_sat (schematic), ota2_sat, bias_sat | at least 50 mV | 90, 91, 112 mV | slow_hot | ota1_op, ota2_op, bias_op |
+| int1_reset_sum (schematic) | at most 10 mV | 6.1 mV | slow_hot | int1_reset |
+| ota1_cm_swing, ota1_cm_swing_gain | at most 20 mV, at least 20 dB | 14.2 mV, 20.25 dB | fast_cold, slow_hot | ota1_cm_swing |
+| ota1_tie_distance (signoff/ota1.toml) | at most 20 um | 16.0 um | layout | kit_rules |
+| ota1_wide_space, ota1_wide_space_margin (signoff/ota1.toml) | 0 breaks, margin at least 0 | 0, 0.16 um | layout | kit_rules |
 | int2_b2 | 0.245 to 0.255 | 0.2503 to 0.2509 | all corners | int2_step |
 | comp_delay | at most 20 ns | 2.30 ns | slow_cold | comp_delay |
 | comp_memory | 1 mV decided right after +-0.4 V | 1 | all corners | comp_delay |
@@ -87,9 +95,10 @@ machine, which runs every bench at every corner and holds each figure to its
 limit. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in signoff/pending.
 
-It also needs ngspice with the IHP SG13G2 models under `$PDK_ROOT`, Yosys with
-read_slang, Icarus Verilog, GNU make and Python 3 with the packages in
-requirements.txt (numpy, scipy, pytest).
+It also needs ngspice with the IHP SG13G2 models and KLayout technology
+under `$PDK_ROOT`, KLayout, Magic and Netgen (which `signoff extract` runs),
+Yosys with read_slang, Icarus Verilog, GNU make and Python 3 with the
+packages in requirements.txt (numpy, scipy, pytest, klayout).
 
 ## 3. Use
 
@@ -110,6 +119,19 @@ gives a quick first look in about a minute, for example
 The behavioural model, which will be the quick run of the whole loop, is not
 built yet.
 
+Draw and extract OTA1:
+
+    make layout
+
+It writes build/layout/ota1.gds, Magic's extraction
+build/extracted/ota1.spice, the signed-off netlist
+build/extracted/ota1_merged.spice (the extraction with its parallel fingers
+merged) and build/extracted/ota1_open.spice (the same with both
+common-mode loops ending on ports), and redraws doc/ota1_layout.png. None of these except the plot is
+committed. `signoff run signoff/ota1.toml` signs off the drawn block on its
+own: DRC, LVS, extraction, its phase margin and the two kit rules that
+layout/kit_rules.py measures.
+
 Run the tests:
 
     make test
@@ -123,6 +145,7 @@ The folders below hold the design and its verification.
 | Folder    | Contents                                              |
 |-----------|-------------------------------------------------------|
 | ip/       | SPICE subcircuits, one block a file                   |
+| layout/   | OTA1 layout, finger merge, loop opening, kit rules    |
 | rtl/      | sd_ctrl in SystemVerilog and its testbench             |
 | flow/     | Yosys synthesis to kit cells and the netlist writer   |
 | benches/  | ngspice testbenches                                   |
@@ -151,12 +174,13 @@ and logic-flow rows open. .ci/run prints its time on its last line.
 ## 6. Open items
 
 signoff/pending lists every row and part that is not met or not built, and
-CI prints it. The behavioural model with its SNDR and agreement rows, the
-logic's OpenROAD flow, the drawn and extracted OTA1 with its own checks of two
-kit rules, and the planted layout and model faults are not built yet. The
-crossing runs (`make crossings`, recorded in doc/crossings.md) miss three
-rows of the bias block and OTA2 there, which are listed too. The sign-off
-therefore ends SIGNOFF OPEN, not SIGNOFF PASS.
+CI prints it. The behavioural model with its SNDR and agreement rows and
+its planted fault, and the logic's OpenROAD flow are not built yet. The
+crossing runs (`make crossings`, recorded in
+doc/crossings.md) miss rows of the bias block and OTA2 there, which are
+listed as well. The modulator's sign-off therefore ends SIGNOFF OPEN, not
+SIGNOFF PASS. The drawn OTA1's own sign-off, signoff/ota1.toml, ends SIGNOFF
+PASS.
 
 The other documents are doc/datasheet.rst, doc/design_review.rst (the plan
 review with the bench that covers each case) and doc/design_notes.rst (each
