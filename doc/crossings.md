@@ -12,7 +12,7 @@ bandwidth row is a typical-corner budget and is shown for information only.
 |---|---|---|---|---|---|---|---|
 | First integrator settling to 0.1% of a full-scale step (OTA1 extracted once drawn) | at most 180 | 143.51 | ns | slow_passives_fast | 101.82 | 143.51 | met on the schematic |
 | OTA1 phase margin in its integrator feedback (extracted once drawn) | at least 55 | 57.141 | deg | fast_hot_low | 57.141 | 91.721 | met on the schematic |
-| OTA1 common-mode feedback loop phase margin | at least 45 | 60.346 | deg | fast_hot_low | 60.346 | 63.776 | met on the schematic |
+| OTA1 common-mode feedback loop phase margin | at least 45 | 59.408 | deg | fast_hot_low | 59.408 | 62.918 | met on the schematic |
 | OTA2 phase margin in its integrator feedback | at least 55 | 62.239 | deg | fast_passives_slow | 62.239 | 67.749 | met on the schematic |
 | OTA2 switched-capacitor common-mode loop phase margin | at least 45 | 68.232 | deg | slow_passives_fast | 68.232 | 70.593 | met on the schematic |
 | First-integrator summing node below vcmi through the full-scale step | at most 0.2 | 0.11482 | V | fast_hot_low | 0.064422 | 0.11482 | met on the schematic |
