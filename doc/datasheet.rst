@@ -109,8 +109,8 @@ Row                    Limit              Figure         Where       Bench
 =====================  =================  =============  ==========  ==============
 mod_mean_typ (locked)  <= 0.02 FS         0.0002 FS      typ         mod_dc
 mod_mean (locked)      <= 0.03 FS         0.0041 FS      slow_cold   mod_dc
-int1_swing (locked)    <= 0.4 V           0.304 V        slow_hot    mod_dc
-int2_swing (locked)    <= 0.4 V           0.224 V        slow_cold   mod_dc
+int1_swing (locked)    <= 0.4 V           0.307 V        slow_hot    mod_dc
+int2_swing (locked)    <= 0.4 V           0.218 V        slow_cold   mod_dc
 power (locked)         <= 1.2 mW          0.391 mW       typ         mod_dc
 int1_settle (locked)   <= 180 ns          152.8 ns       slow_hot    int1_step
 ota1_pm (locked)       >= 55 deg          71.0 deg       slow_hot    int1_loop
@@ -140,8 +140,9 @@ clk_nonoverlap         >= 2 ns            2.84 ns        fast_cold   clk_edges
 =====================  =================  =============  ==========  ==============
 
 The offset row is \|mean\| + 3 sigma of 30 fixed-seed samples at each
-corner, which also meets the 3 mV stretch row. The noise figures are the thermal plateau
-and the density at 1 kHz of OTA1 alone from .noise, an estimate. The loop
+corner, which also meets the 3 mV stretch row. The noise figures are the
+thermal plateau and the density at 1 kHz of OTA1 alone from .noise, an
+estimate. The loop
 rows report the lowest margin of p1, p2 and reset on the product integrator
 networks. At the crossings outside CI the lowest OTA1 margin is 57.1 degrees
 in p1 at ff, 105 C, 1.08 V (doc/crossings.md). The step and the

@@ -53,7 +53,7 @@ def step_plot():
     bottom.set_ylim(1e-3, 1e3)
     top.legend(fontsize=8)
     bottom.legend(fontsize=8)
-    top.set_title("int1_step, schematic, full-scale step")
+    top.set_title("int1_step, extracted OTA1, full-scale step")
     figure.tight_layout()
     figure.savefig(OUT / "int1_step.png", dpi=90)
 
@@ -87,7 +87,7 @@ def dc_plot(corner="typ"):
     bottom.set_ylabel("bit (FS)")
     bottom.set_xlabel("cycles after reset release")
     bottom.legend(fontsize=8)
-    top.set_title(f"mod_dc, schematic, +0.25 FS, {corner}")
+    top.set_title(f"mod_dc, extracted OTA1, +0.25 FS, {corner}")
     figure.tight_layout()
     figure.savefig(OUT / "mod_dc.png", dpi=90)
 

@@ -45,8 +45,8 @@ gives the worst figure of each row and where it occurs.
 |-----|-------|--------|-------|-------|
 | mod_mean_typ (locked) | at most 0.02 FS | 0.0002 FS | typ | mod_dc |
 | mod_mean (locked) | at most 0.03 FS | 0.0041 FS | slow_cold | mod_dc |
-| int1_swing (locked) | at most 0.4 V | 0.304 V | slow_hot | mod_dc |
-| int2_swing (locked) | at most 0.4 V | 0.224 V | slow_cold | mod_dc |
+| int1_swing (locked) | at most 0.4 V | 0.307 V | slow_hot | mod_dc |
+| int2_swing (locked) | at most 0.4 V | 0.218 V | slow_cold | mod_dc |
 | power (locked) | at most 1.2 mW | 0.391 mW | typ | mod_dc |
 | int1_settle (locked) | at most 180 ns | 152.8 ns | slow_hot | int1_step |
 | ota1_pm (locked) | at least 55 deg | 71.0 deg | slow_hot | int1_loop |
@@ -75,18 +75,19 @@ gives the worst figure of each row and where it occurs.
 | clk_nonoverlap | at least 2 ns | 2.84 ns | fast_cold | clk_edges |
 
 The whole-circuit run, mod_dc, converts +0.25 FS for 200 cycles after a
-16-cycle reset. Its figures at each corner (schematic, the same CI run) are
-given below, with the time of a separate `signoff sim` run of the same
-netlist on one thread while 7 to 11 runs shared the 8 cores. The mean error
-is |sinc2 mean - 0.25|, and the peaks are the continuous maxima of the
-differential integrator outputs.
+16-cycle reset. Its figures at each corner, with the extracted OTA1, come
+from a `signoff sim` run of the four corners in parallel (commit 712afde,
+whose mod_dc netlist the later commits leave as it is), each on one thread
+on the 8-core machine. The mean error is |sinc2 mean - 0.25|, and the peaks
+are the continuous maxima of the differential integrator outputs. Every
+dout edge came within 0.81 ns after a clock rise.
 
 | Corner | Sinc2 mean | Mean error | int1 peak | int2 peak | Power | Run time |
 |--------|-----------|------------|-----------|-----------|-------|----------|
-| typ | 0.2498 | 0.0002 FS | 0.304 V | 0.203 V | 0.391 mW | 55.6 min |
-| slow_hot | 0.2498 | 0.0002 FS | 0.304 V | 0.201 V | 0.343 mW | 53.0 min |
-| slow_cold | 0.2459 | 0.0041 FS | 0.286 V | 0.224 V | 0.320 mW | 55.5 min |
-| fast_cold | 0.2498 | 0.0002 FS | 0.299 V | 0.197 V | 0.448 mW | 58.0 min |
+| typ | 0.2502 | 0.0002 FS | 0.307 V | 0.201 V | 0.391 mW | 50.7 min |
+| slow_hot | 0.2498 | 0.0002 FS | 0.307 V | 0.208 V | 0.343 mW | 49.4 min |
+| slow_cold | 0.2459 | 0.0041 FS | 0.279 V | 0.218 V | 0.320 mW | 51.5 min |
+| fast_cold | 0.2502 | 0.0002 FS | 0.302 V | 0.195 V | 0.448 mW | 52.8 min |
 
 ## 2. Tools
 
@@ -158,9 +159,11 @@ The folders below hold the design and its verification.
 
 mod_dc runs its 222 cycles (two idle, 16 held in reset, 200 converting, a
 little spare) with second-order gear, reltol 1e-4, KLU, a 5 ns maximum step
-and 1 fF on every node, the same at every corner. A run takes 53 to 58
-minutes a corner on one thread (section 1), so mod_dc has 88 minutes, 1.5
-times the slowest corner. The kit flip-flops set a fine time step at every
+and 1 fF on every node, the same at every corner. With the extracted OTA1
+a run took 49 to 53 minutes a corner on one thread with four runs on the
+8 cores (section 1). Before OTA1 was drawn, with 7 to 11 runs sharing the
+cores, the slowest corner took 58.0 minutes, so mod_dc has 88 minutes, 1.5
+times that. The kit flip-flops set a fine time step at every
 clock edge, and looser settings either let held latches flip or stopped
 with "timestep too small" (design notes, sections 2 to 4 and 18). The plan's
 aim of 30 minutes a corner is not reached.
