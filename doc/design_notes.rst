@@ -502,3 +502,21 @@ stay on the schematic too, but signoff measures its locked row only on a
 bench that holds ota1, so it runs on the extraction. Each merged device
 there is one instance with the schematic's size and takes one mismatch
 draw, as in the schematic.
+
+30. Floating resistor bodies in the extraction
+==============================================
+
+Magic gives the body of each rppd resistor a net of its own, which only
+capacitors and a 1e15 ohm tie to ground touch: about 100 fF to substrate
+for each averaging resistor and 0.74 fF for each nulling resistor. That
+capacitance loads nothing in the simulation, and at slow_cold int1_step
+reaches its operating point only through ngspice's transient fallback,
+which signoff notes. Folding each body's capacitance half onto each
+terminal of its resistor, the lumped pi model, let int1_step converge
+directly (settling 146.1 ns at slow_cold against 147.9 ns, and 153.3 ns
+against 152.8 ns at slow_hot), but int1_loop
+then found no operating point in p1 at slow_cold, although the folding
+changes nothing at DC beyond the four isolated nodes. The loop bench's
+operating point at slow_cold is on the edge (section 27), and the cause was
+not found in the time, so the folding was not adopted and the bodies stay
+as Magic extracts them (signoff/pending).

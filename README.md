@@ -30,13 +30,15 @@ loop.
 OTA1, with both of its common-mode loops, is drawn (layout/ota1.py) and
 every bench that instantiates it simulates its extraction; the other blocks
 are simulated from their schematics with estimated wire loads. The figures
-below come from `signoff sim` runs of commit 712afde at the four sign-off
-corners unless the row names fewer (mod_dc: see the table after this one).
+below come from the whole CI run of commit 6ef183c (`bash .ci/run` in a
+clean clone with an empty HOME, both configurations) at the four sign-off
+corners unless the row names fewer. Separate `signoff sim` runs of the same
+netlists gave the same figures.
 Rows marked (schematic) read OTA1's schematic sub-blocks, because a bench
 cannot probe a device of the flat extraction. The common-mode loop benches
 break OTA1's two loops in ota1_open, the same extraction with both loops
-ending on ports (layout/break_loops.py). Locked rows carry the specification's limits, and the other
-rows are the project's own. signoff/modulator.toml and the locked limits
+ending on ports (layout/break_loops.py). Locked rows carry the
+specification's limits, and the other rows are the project's own. signoff/modulator.toml and the locked limits
 hold 60 rows (20 locked, 40 the project's own), and signoff/ota1.toml holds
 the drawn OTA1's locked row and three rows of the project's own. The table
 gives the worst figure of each row and where it occurs.
@@ -52,8 +54,8 @@ gives the worst figure of each row and where it occurs.
 | ota1_pm (locked) | at least 55 deg | 71.0 deg | slow_hot | int1_loop |
 | ota1_pm_drawn (locked, signoff/ota1.toml) | at least 55 deg | 70.3 deg | slow_hot | OTA1 alone with its feedback capacitors |
 | ota1_cmfb_pm (locked) | at least 45 deg | 60.2 deg | slow_hot | ota1_cm_loop |
-| ota1_offset (locked) | \|mean\| + 3 sigma at most 6 mV | 1.01 mV | slow_hot, 30 samples | ota1_offset |
-| ota1_offset_stretch (stretch) | at most 3 mV | 1.01 mV | slow_hot, 30 samples | ota1_offset |
+| ota1_offset (locked) | \|mean\| + 3 sigma at most 6 mV | 0.95 mV | typ, 30 samples | ota1_offset |
+| ota1_offset_stretch (stretch) | at most 3 mV | 0.95 mV | typ, 30 samples | ota1_offset |
 | ota2_pm (locked) | at least 55 deg | 64.3 deg | slow_cold | int2_loop |
 | ota2_cmfb_pm (locked) | at least 45 deg | 67.7 deg | slow_hot | ota2_cm_loop |
 | logic_bench, logic_reset (locked) | 0 failures, 0 unknown | 0, 0 | RTL in Icarus | logic_bench |
@@ -75,12 +77,15 @@ gives the worst figure of each row and where it occurs.
 | clk_nonoverlap | at least 2 ns | 2.84 ns | fast_cold | clk_edges |
 
 The whole-circuit run, mod_dc, converts +0.25 FS for 200 cycles after a
-16-cycle reset. Its figures at each corner, with the extracted OTA1, come
-from a `signoff sim` run of the four corners in parallel (commit 712afde,
-whose mod_dc netlist the later commits leave as it is), each on one thread
-on the 8-core machine. The mean error is |sinc2 mean - 0.25|, and the peaks
-are the continuous maxima of the differential integrator outputs. Every
-dout edge came within 0.81 ns after a clock rise.
+16-cycle reset. Its figures at each corner, with the extracted OTA1, are
+from the same CI run, and equal those of a separate `signoff sim` run of the
+four corners in parallel (commit 712afde, whose mod_dc netlist the later
+commits leave as it is). The run times are those of the separate run, each
+corner on one thread with four runs on the 8 cores; in CI, beside the short
+benches, the corners took 51.1 to 56.4 minutes. The mean error is |sinc2
+mean - 0.25|, and the peaks are the continuous maxima of the differential
+integrator outputs. In the separate run every dout edge came within 0.81 ns
+after a clock rise.
 
 | Corner | Sinc2 mean | Mean error | int1 peak | int2 peak | Power | Run time |
 |--------|-----------|------------|-----------|-----------|-------|----------|
@@ -128,8 +133,8 @@ It writes build/layout/ota1.gds, Magic's extraction
 build/extracted/ota1.spice, the signed-off netlist
 build/extracted/ota1_merged.spice (the extraction with its parallel fingers
 merged) and build/extracted/ota1_open.spice (the same with both
-common-mode loops ending on ports), and redraws doc/ota1_layout.png. None of these except the plot is
-committed. `signoff run signoff/ota1.toml` signs off the drawn block on its
+common-mode loops ending on ports), and redraws doc/ota1_layout.png. None of
+these except the plot is committed. `signoff run signoff/ota1.toml` signs off the drawn block on its
 own: DRC, LVS, extraction, its phase margin and the two kit rules that
 layout/kit_rules.py measures.
 
@@ -168,11 +173,13 @@ clock edge, and looser settings either let held latches flip or stopped
 with "timestep too small" (design notes, sections 2 to 4 and 18). The plan's
 aim of 30 minutes a corner is not reached.
 
-The whole of CI (build, tests, sign-off with its planted faults) runs the
-four mod_dc corners in parallel with the short benches. Its last whole run,
-in a clean clone with an empty HOME, took 57.5 minutes (3449 s) on 8 cores
-and ended SIGNOFF OPEN, with 53 of the 58 rows that gate met and the model
-and logic-flow rows open. .ci/run prints its time on its last line.
+The whole of CI (build, layout and extraction, tests, and both sign-offs
+with their planted faults) runs the four mod_dc corners in parallel with the
+short benches. Its last whole run, of commit 6ef183c in a clean clone with
+an empty HOME, took 58.2 minutes (3493 s) on 8 cores. signoff/ota1.toml
+ended SIGNOFF PASS, and signoff/modulator.toml SIGNOFF OPEN, with 53 of the
+58 rows that gate met and the model and logic-flow rows open. .ci/run
+prints its time on its last line.
 
 ## 6. Open items
 
