@@ -520,3 +520,20 @@ changes nothing at DC beyond the four isolated nodes. The loop bench's
 operating point at slow_cold is on the edge (section 27), and the cause was
 not found in the time, so the folding was not adopted and the bodies stay
 as Magic extracts them (signoff/pending).
+
+31. Faults met in the drawn block's checks and benches
+======================================================
+
+The first version of layout/kit_rules.py found no wide-line break between
+two wide lines. Each wide part lies on its own line's edge, and with
+KLayout's default shielding that edge hid the neighbour; the space check
+now runs with shielding off, and a test with two 0.5 um Metal2 lines
+0.23 um apart keeps it so. The kit's own deck still passes that case
+(signoff/pending). As a command bench, kit_rules was refused because it did
+not read $SIGNOFF_NETLIST; it now checks that every port of the simulated
+ota1 is labelled in the GDS it measures, so that the figures belong to the
+cell that is simulated. The first ota1_drawn_loop compared the phase name
+as a string in its control loop, which ngspice reads as vectors, so both
+passes ran with Cs1 and Cs2 connected together and printed equal margins;
+the loop now runs over numbered states, and p1 and p2 read apart (66.2 and
+65.7 degrees at slow_hot in that run).

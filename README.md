@@ -41,40 +41,42 @@ ending on ports (layout/break_loops.py). Locked rows carry the
 specification's limits, and the other rows are the project's own. signoff/modulator.toml and the locked limits
 hold 60 rows (20 locked, 40 the project's own), and signoff/ota1.toml holds
 the drawn OTA1's locked row and three rows of the project's own. The table
-gives the worst figure of each row and where it occurs.
+gives the worst figure of each row, where it occurs, and the netlist that
+made it. All come from that one CI run; its mod_dc figures are repeated per
+corner below.
 
-| Row | Limit | Figure | Where | Bench |
-|-----|-------|--------|-------|-------|
-| mod_mean_typ (locked) | at most 0.02 FS | 0.0002 FS | typ | mod_dc |
-| mod_mean (locked) | at most 0.03 FS | 0.0041 FS | slow_cold | mod_dc |
-| int1_swing (locked) | at most 0.4 V | 0.307 V | slow_hot | mod_dc |
-| int2_swing (locked) | at most 0.4 V | 0.218 V | slow_cold | mod_dc |
-| power (locked) | at most 1.2 mW | 0.391 mW | typ | mod_dc |
-| int1_settle (locked) | at most 180 ns | 152.8 ns | slow_hot | int1_step |
-| ota1_pm (locked) | at least 55 deg | 71.0 deg | slow_hot | int1_loop |
-| ota1_pm_drawn (locked, signoff/ota1.toml) | at least 55 deg | 70.3 deg | slow_hot | OTA1 alone with its feedback capacitors |
-| ota1_cmfb_pm (locked) | at least 45 deg | 60.2 deg | slow_hot | ota1_cm_loop |
-| ota1_offset (locked) | \|mean\| + 3 sigma at most 6 mV | 0.95 mV | typ, 30 samples | ota1_offset |
-| ota1_offset_stretch (stretch) | at most 3 mV | 0.95 mV | typ, 30 samples | ota1_offset |
-| ota2_pm (locked) | at least 55 deg | 64.3 deg | slow_cold | int2_loop |
-| ota2_cmfb_pm (locked) | at least 45 deg | 67.7 deg | slow_hot | ota2_cm_loop |
-| logic_bench, logic_reset (locked) | 0 failures, 0 unknown | 0, 0 | RTL in Icarus | logic_bench |
-| model_sndr, model_agreement (locked) | at least 80 dB, at most 0.01 FS | not built | | pending |
-| logic_route, logic_setup, logic_hold (locked) | 0, 0 ns, 0 ns | not built | | pending |
-| ota1_flicker | at most 90 nV/rtHz at 1 kHz | 80.1 nV/rtHz | slow_hot | ota1_noise (.noise, an estimate) |
-| ota1_noise | at most 11 nV/rtHz | 10.8 nV/rtHz | slow_hot | ota1_noise (.noise, an estimate) |
-| ota1_slew | at least 10 V/us | 11.7 V/us | slow_hot | ota1_op |
-| ota1_iq (schematic) | 15.5 to 55.6 uA | 26.4 to 28.6 uA | all corners | ota1_op |
-| ota1_gbw | 18 to 22 MHz | 21.3 MHz | typ | ota1_op |
-| ota1_sat (schematic), ota2_sat, bias_sat | at least 50 mV | 90, 91, 112 mV | slow_hot | ota1_op, ota2_op, bias_op |
-| int1_reset_sum (schematic) | at most 10 mV | 6.1 mV | slow_hot | int1_reset |
-| ota1_cm_swing, ota1_cm_swing_gain | at most 20 mV, at least 20 dB | 14.2 mV, 20.25 dB | fast_cold, slow_hot | ota1_cm_swing |
-| ota1_tie_distance (signoff/ota1.toml) | at most 20 um | 16.0 um | layout | kit_rules |
-| ota1_wide_space, ota1_wide_space_margin (signoff/ota1.toml) | 0 breaks, margin at least 0 | 0, 0.16 um | layout | kit_rules |
-| int2_b2 | 0.245 to 0.255 | 0.2503 to 0.2509 | all corners | int2_step |
-| comp_delay | at most 20 ns | 2.30 ns | slow_cold | comp_delay |
-| comp_memory | 1 mV decided right after +-0.4 V | 1 | all corners | comp_delay |
-| clk_nonoverlap | at least 2 ns | 2.84 ns | fast_cold | clk_edges |
+| Row | Limit | Figure | Where | Bench | Netlist |
+|-----|-------|--------|-------|-------|---------|
+| mod_mean_typ (locked) | at most 0.02 FS | 0.0002 FS | typ | mod_dc | extracted OTA1, other blocks schematic |
+| mod_mean (locked) | at most 0.03 FS | 0.0041 FS | slow_cold | mod_dc | extracted OTA1, other blocks schematic |
+| int1_swing (locked) | at most 0.4 V | 0.307 V | slow_hot | mod_dc | extracted OTA1, other blocks schematic |
+| int2_swing (locked) | at most 0.4 V | 0.218 V | slow_cold | mod_dc | extracted OTA1, other blocks schematic |
+| power (locked) | at most 1.2 mW | 0.391 mW | typ | mod_dc | extracted OTA1, other blocks schematic |
+| int1_settle (locked) | at most 180 ns | 152.8 ns | slow_hot | int1_step | extracted OTA1, other blocks schematic |
+| ota1_pm (locked) | at least 55 deg | 71.0 deg | slow_hot | int1_loop | extracted OTA1, other blocks schematic |
+| ota1_pm_drawn (locked, signoff/ota1.toml) | at least 55 deg | 70.3 deg | slow_hot | OTA1 alone with its feedback capacitors | extracted OTA1 alone |
+| ota1_cmfb_pm (locked) | at least 45 deg | 60.2 deg | slow_hot | ota1_cm_loop | extracted OTA1 (ota1_open), other blocks schematic |
+| ota1_offset (locked) | \|mean\| + 3 sigma at most 6 mV | 0.95 mV | typ, 30 samples | ota1_offset | extracted OTA1 |
+| ota1_offset_stretch (stretch) | at most 3 mV | 0.95 mV | typ, 30 samples | ota1_offset | extracted OTA1 |
+| ota2_pm (locked) | at least 55 deg | 64.3 deg | slow_cold | int2_loop | schematic |
+| ota2_cmfb_pm (locked) | at least 45 deg | 67.7 deg | slow_hot | ota2_cm_loop | schematic |
+| logic_bench, logic_reset (locked) | 0 failures, 0 unknown | 0, 0 | RTL in Icarus | logic_bench | RTL |
+| model_sndr, model_agreement (locked) | at least 80 dB, at most 0.01 FS | not built | | pending | model (not built) |
+| logic_route, logic_setup, logic_hold (locked) | 0, 0 ns, 0 ns | not built | | pending | routed layout (not built) |
+| ota1_flicker | at most 90 nV/rtHz at 1 kHz | 80.1 nV/rtHz | slow_hot | ota1_noise (.noise, an estimate) | extracted OTA1 |
+| ota1_noise | at most 11 nV/rtHz | 10.8 nV/rtHz | slow_hot | ota1_noise (.noise, an estimate) | extracted OTA1 |
+| ota1_slew | at least 10 V/us | 11.7 V/us | slow_hot | ota1_op | extracted OTA1 |
+| ota1_iq (schematic) | 15.5 to 55.6 uA | 26.4 to 28.6 uA | all corners | ota1_op | OTA1 schematic |
+| ota1_gbw | 18 to 22 MHz | 21.3 MHz | typ | ota1_op | extracted OTA1 |
+| ota1_sat (schematic), ota2_sat, bias_sat | at least 50 mV | 90, 91, 112 mV | slow_hot | ota1_op, ota2_op, bias_op | schematic |
+| int1_reset_sum (schematic) | at most 10 mV | 6.1 mV | slow_hot | int1_reset | schematic |
+| ota1_cm_swing, ota1_cm_swing_gain | at most 20 mV, at least 20 dB | 14.2 mV, 20.25 dB | fast_cold, slow_hot | ota1_cm_swing | extracted OTA1 (ota1_open) |
+| ota1_tie_distance (signoff/ota1.toml) | at most 20 um | 16.0 um | layout | kit_rules | drawn layout |
+| ota1_wide_space, ota1_wide_space_margin (signoff/ota1.toml) | 0 breaks, margin at least 0 | 0, 0.16 um | layout | kit_rules | drawn layout |
+| int2_b2 | 0.245 to 0.255 | 0.2503 to 0.2509 | all corners | int2_step | schematic |
+| comp_delay | at most 20 ns | 2.30 ns | slow_cold | comp_delay | schematic |
+| comp_memory | 1 mV decided right after +-0.4 V | 1 | all corners | comp_delay | schematic |
+| clk_nonoverlap | at least 2 ns | 2.84 ns | fast_cold | clk_edges | schematic |
 
 The whole-circuit run, mod_dc, converts +0.25 FS for 200 cycles after a
 16-cycle reset. Its figures at each corner, with the extracted OTA1, are
