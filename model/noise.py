@@ -1,0 +1,122 @@
+# ==============================================================================
+# noise.py             in-band noise terms beside their budget lines
+# ==============================================================================
+
+import dataclasses
+import math
+import sys
+import time
+
+from model.flicker import band_power, flicker_density
+from model.loop import LoopParameters, ktc_variance, ota1_thermal_variance
+from model.sndr import POINTS, TONE_VOLTS, model_sndr, phase_powers
+
+# Budget lines (V^2 in band, referred to the input)
+BUDGET = {
+    "quantization":  1.12e-10,
+    "ktc":           8.2e-11,
+    "ota1_thermal":  2.2e-11,
+    "ota1_flicker":  4.5e-11,
+    "loop_errors":   1.5e-11,
+}
+ALLOWED = 3.125e-10                      # 80 dB below the -6 dBFS tone
+SIGNAL  = TONE_VOLTS ** 2 / 2            # 31.25 mV^2
+
+# A loop without noise sources leaves a deterministic pattern noise, which
+# moves by up to 3 dB with tone phase and by about 10% with any small change
+# of the loop. The two pattern terms therefore take eight phases, which brings
+# the scatter of their difference down to about 6e-12 V^2.
+PATTERN_PHASES = tuple(math.pi * k / 8 for k in range(8))
+
+
+# ------------------------------------------------------------------------------
+# Terms
+# ------------------------------------------------------------------------------
+
+def mean_noise(parameters, seed, phases=PATTERN_PHASES):
+    runs = phase_powers(parameters, seed, phases=phases)
+    return sum(noise for _, noise in runs) / len(runs)
+
+
+def quantization(parameters, seed=0):
+    """In-band noise of the ideal loop, mean over the tone phases."""
+    ideal = dataclasses.replace(LoopParameters.ideal(), rate=parameters.rate, osr=parameters.osr,
+                                vref=parameters.vref)
+    return mean_noise(ideal, seed)
+
+
+def ktc(parameters):
+    if not parameters.noise:
+        return 0.0
+    return ktc_variance(parameters.cs1, parameters.kelvin) / parameters.osr
+
+
+def ota1_thermal(parameters):
+    if not parameters.noise:
+        return 0.0
+    return ota1_thermal_variance(parameters) / parameters.osr
+
+
+def ota1_flicker(parameters, points=POINTS):
+    """Flicker integrated from the lowest bin of the record to the band edge."""
+    p = parameters
+    if not p.noise or p.noise_frequency is None:
+        return 0.0
+    frequency, flicker = flicker_density(p.noise_frequency, p.noise_density)
+    return band_power(frequency, flicker, p.rate / points, p.band)
+
+
+def loop_errors(parameters, seed=0, quantization_noise=None):
+    """In-band noise of a run with every non-ideality but no noise source, less quantization.
+
+    Both runs are deterministic patterns, so the difference can come out
+    slightly negative when the errors lie below its scatter.
+    """
+    if quantization_noise is None:
+        quantization_noise = quantization(parameters, seed)
+    return mean_noise(dataclasses.replace(parameters, noise=False), seed) - quantization_noise
+
+
+def terms(parameters, seed=0):
+    """Each term and its budget line (V^2), with their totals."""
+    quantization_noise = quantization(parameters, seed)
+    values = {
+        "quantization":  quantization_noise,
+        "ktc":           ktc(parameters),
+        "ota1_thermal":  ota1_thermal(parameters),
+        "ota1_flicker":  ota1_flicker(parameters),
+        "loop_errors":   loop_errors(parameters, seed, quantization_noise),
+    }
+    found = {name: (value, BUDGET[name]) for name, value in values.items()}
+    found["total"] = (sum(values.values()), ALLOWED)
+    return found
+
+
+def report_lines(parameters, seed=0):
+    """name = value lines of the SNDR and of every term beside its line."""
+    mean, phases = model_sndr(parameters, seed)
+    lines = [f"sndr_db = {mean:.2f}"]
+    lines += [f"sndr_phase{index}_db = {value:.2f}" for index, value in enumerate(phases)]
+    found = terms(parameters, seed)
+    for name, (value, line) in found.items():
+        lines.append(f"{name}_v2 = {value:.3e}")
+        lines.append(f"{name}_budget_v2 = {line:.3e}")
+    lines.append(f"sndr_from_terms_db = {10 * math.log10(SIGNAL / found['total'][0]):.2f}")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Quick check
+# ------------------------------------------------------------------------------
+
+def main():
+    for name, parameters in (("ideal", LoopParameters.ideal()), ("typical", LoopParameters.typical())):
+        start = time.perf_counter()
+        lines = report_lines(parameters)
+        print(f"# {name} loop, {time.perf_counter() - start:.1f} s")
+        print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,171 @@
+# ==============================================================================
+# test_model_sndr.py   SNDR of known spectra and bitstream files
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from model.bitstream import DataError
+from model.loop import LoopParameters, simulate
+from model.sndr import LOBE, band_powers, power_spectrum, read_bitstream, sndr_db, tone
+
+POINTS = 2 ** 16
+BAND = 256
+TONE = 127
+TIME = np.arange(POINTS)
+
+
+def sine(amplitude, bin_number, phase=0.3):
+    return amplitude * np.sin(2 * math.pi * bin_number * TIME / POINTS + phase)
+
+
+# ------------------------------------------------------------------------------
+# Known spectra
+# ------------------------------------------------------------------------------
+
+# Equal tones spaced wider than the window's lobe and clear of the bins around
+# the signal, so their windowed powers add exactly.
+COMB = [8, 21, 34, 47, 60, 73, 86, 99, 150, 163, 176, 189, 202, 215, 228, 241]
+
+
+def comb(amplitude, seed=3):
+    phases = np.random.default_rng(seed).uniform(0, 2 * math.pi, len(COMB))
+    return sum(sine(amplitude, k, phase) for k, phase in zip(COMB, phases))
+
+
+def test_tone_and_comb_give_exact_sndr():
+    signal = sine(0.5, TONE) + comb(1e-5)
+    expected = 10 * math.log10(0.5 ** 2 / (len(COMB) * 1e-5 ** 2))
+    assert sndr_db(signal, TONE, BAND) == pytest.approx(expected, abs=0.01)
+
+
+def test_tone_power_is_half_the_square_of_its_amplitude():
+    tone_power, _ = band_powers(sine(0.5, TONE) + comb(1e-5), TONE, BAND)
+    assert tone_power == pytest.approx(0.125, rel=1e-6)
+
+
+def test_white_noise_gives_known_sndr():
+    # 2^16 points of white noise scatter by 12% in band with this window, so
+    # sixteen records are pooled
+    sigma = 0.02
+    generator = np.random.default_rng(11)
+    tone_total = noise_total = 0.0
+    for _ in range(16):
+        tone_power, noise = band_powers(sine(0.5, TONE) + sigma * generator.standard_normal(POINTS), TONE, BAND)
+        tone_total += tone_power
+        noise_total += noise
+    expected = 10 * math.log10(0.125 / (sigma ** 2 * 2 * BAND / POINTS))
+    assert 10 * math.log10(tone_total / noise_total) == pytest.approx(expected, abs=0.4)
+
+
+def test_half_amplitude_tone_misses_the_known_sndr():
+    expected = 10 * math.log10(0.5 ** 2 / (len(COMB) * 1e-5 ** 2))
+    assert sndr_db(sine(0.25, TONE) + comb(1e-5), TONE, BAND) == pytest.approx(expected - 6.02, abs=0.01)
+
+
+def test_tone_at_twice_or_half_the_bin_is_noise():
+    expected = 10 * math.log10(0.5 ** 2 / (len(COMB) * 1e-5 ** 2))
+    for wrong in (2 * TONE, TONE // 2):
+        assert sndr_db(sine(0.5, wrong) + comb(1e-5), TONE, BAND) < expected - 100
+
+
+def test_second_harmonic_counts_as_noise():
+    clean = sine(0.5, TONE) + comb(1e-5)
+    harmonic = clean + sine(1e-4, 2 * TONE)
+    assert sndr_db(harmonic, TONE, BAND) < sndr_db(clean, TONE, BAND) - 5
+
+
+def test_dc_offset_is_not_noise():
+    signal = sine(0.5, TONE) + comb(1e-5)
+    assert sndr_db(signal + 0.1, TONE, BAND) == pytest.approx(sndr_db(signal, TONE, BAND), abs=0.01)
+
+
+def test_spectrum_sums_to_the_variance():
+    signal = np.random.default_rng(5).standard_normal(POINTS)
+    assert power_spectrum(signal).sum() == pytest.approx(signal.var(), rel=0.02)
+
+
+def test_tone_too_close_to_dc_or_the_band_edge_fails():
+    signal = sine(0.5, TONE)
+    for bin_number in (2 * LOBE, BAND - 2 * LOBE + 1):
+        with pytest.raises(DataError):
+            band_powers(signal, bin_number, BAND)
+
+
+# ------------------------------------------------------------------------------
+# Bitstreams
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def bits():
+    stream, _, _ = simulate(LoopParameters.ideal(), tone(0.3))
+    return stream
+
+
+def test_sign_flip_keeps_the_sndr(bits):
+    assert sndr_db(-bits, TONE, BAND) == pytest.approx(sndr_db(bits, TONE, BAND), abs=1e-9)
+
+
+def test_ideal_bitstream_is_near_85_db(bits):
+    assert 83 < sndr_db(bits, TONE, BAND) < 87
+
+
+# ------------------------------------------------------------------------------
+# Bitstream files
+# ------------------------------------------------------------------------------
+
+def write(folder, text, name="bits.txt"):
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
+def test_file_in_plus_minus_one(tmp_path):
+    path = write(tmp_path, "bits 4\n1\n-1\n+1\n-1\n")
+    assert read_bitstream(path).tolist() == [1, -1, 1, -1]
+
+
+def test_file_in_one_zero(tmp_path):
+    path = write(tmp_path, "bits 4\n1\n0\n1\n1\n")
+    assert read_bitstream(path).tolist() == [1, -1, 1, 1]
+
+
+def test_file_round_trip_keeps_the_sndr(tmp_path, bits):
+    text = f"bits {bits.size}\n" + "".join("1\n" if bit > 0 else "0\n" for bit in bits)
+    read = read_bitstream(write(tmp_path, text))
+    assert np.array_equal(read, bits)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    ("\n\n", "empty"),
+    ("bits 4\n1\n-1\n1\n", "truncated"),
+    ("bits 4\n1\n-1\n1\n-", "truncated"),
+    ("bits 3\n1\n-1\n1", "truncated"),
+    ("bits 2\n1\n-1\n1\n", "padded"),
+    ("bits 3\n1\nx1\n1\n", "line 3"),
+    ("bits 3\n1\n1 1\n1\n", "line 3"),
+    ("bits 3\n1\n2\n1\n", "line 3"),
+    ("bits 3\n1\n0.5\n1\n", "line 3"),
+    ("bits 3\n1\n0\n-1\n", "mixes"),
+    ("1\n-1\n1\n", "line 1"),
+    ("bits x\n1\n", "line 1"),
+    ("bits 0\n", "no bits"),
+])
+def test_bad_file_fails_clearly(tmp_path, text, message):
+    with pytest.raises(DataError, match=message):
+        read_bitstream(write(tmp_path, text))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(DataError):
+        read_bitstream(tmp_path / "none.txt")
+
+
+def test_binary_file_fails(tmp_path):
+    path = tmp_path / "bits.bin"
+    path.write_bytes(b"bits 2\n\xff\xfe\n1\n")
+    with pytest.raises(DataError):
+        read_bitstream(path)
