@@ -4,8 +4,10 @@
 
 PYTHON ?= python3
 export TMPDIR := /tmp
+# numpy would otherwise take every core for its small transforms
+export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all test typ signoff layout crossings clean
+.PHONY: all test model typ signoff layout crossings clean
 
 all: rtl layout
 
@@ -40,11 +42,18 @@ build/extracted/ota1_open.spice: build/extracted/ota1_merged.spice layout/break_
 test:
 	$(PYTHON) -m pytest -q tests
 
+model: all
+	@echo "model at typ: block simulations through the netlist in use, then the loop,"
+	@echo "a minute or two. Figures in build/signoff/modulator.sim.model/spec/table.md"
+	@echo "and the command log beside the run."
+	signoff sim signoff/modulator.toml model --corner typ
+	$(PYTHON) doc/plots.py spectrum typ build/model_spectrum_typ.png
+
 typ: all
 	@echo "mod_dc at typ: 222 clock cycles of the whole modulator on transistors,"
 	@echo "about 50 minutes on one thread. The figures print at the end and stay in"
-	@echo "build/signoff/modulator.sim.mod_dc/spec/table.md, the run log in"
-	@echo "build/signoff/modulator.sim.mod_dc/spec/mod_dc/typ/run.log."
+	@echo "build/signoff/modulator.sim.mod_dc/spec/table.md, the transistor run's log in"
+	@echo "build/signoff/modulator.sim.mod_dc/spec/mod_dc/typ/transistors/run.log."
 	signoff sim signoff/modulator.toml mod_dc --corner typ
 
 signoff: all

@@ -208,6 +208,9 @@ foreach state 2 1 0
   let tph = 180/pi*cph((1-q)/q)
   let gmax = vecmax(tdb)
   let glow = tdb[0]
+  set wr_singlescale
+  set wr_vecnames
+  wrdata int1_loop_{$name}.dat tdb tph
   echo "loop_gain_{$name}_db = $&glow"
   echo "loop_gain_max_{$name}_db = $&gmax"
 

@@ -99,6 +99,13 @@ noise v(op,on) vacp lin 1 10e3 10e3
 let en10k = 1e9*inoise_spectrum
 set en10k = $&en10k
 
+* whole spectrum, 10 Hz to 10 MHz, for the modulator model
+noise v(op,on) vacp dec 10 10 10e6
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata ota1_noise_spectrum.dat inoise_spectrum
+
 noise v(nchk) vchk lin 1 1e6 1e6
 let rppdn = onoise_spectrum
 set rppdn = $&rppdn

@@ -3,8 +3,10 @@
 # ==============================================================================
 # Reads the waveforms that `signoff sim` left under build/ and writes the PNG
 # files of doc/. Run from the project root after the benches named below:
-#   signoff sim signoff/modulator.toml int1_step --corner typ,slow_cold
+#   signoff sim signoff/modulator.toml int1_step int1_loop --corner typ,slow_hot,slow_cold,fast_cold
+#   signoff sim signoff/modulator.toml model --corner slow_hot
 #   signoff sim signoff/modulator.toml mod_dc --corner typ
+# `python3 doc/plots.py spectrum CORNER FILE` draws one model spectrum only.
 
 import pathlib
 import sys
@@ -19,6 +21,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from model.bitstream import crossings, read_table, sample, to_bits  # noqa: E402
 from model.post_dc import COLUMNS, release_time  # noqa: E402
 from model.post_step import COLUMNS as STEP_COLUMNS  # noqa: E402
+from model.sndr import TONE_BIN, power_spectrum, read_bitstream, sndr_db  # noqa: E402
 
 RUNS = pathlib.Path("build/signoff")
 OUT = pathlib.Path("doc")
@@ -63,7 +66,7 @@ def step_plot():
 # ------------------------------------------------------------------------------
 
 def dc_plot(corner="typ"):
-    folder = RUNS / "modulator.sim.mod_dc/spec/mod_dc" / corner
+    folder = RUNS / "modulator.sim.mod_dc/spec/mod_dc" / corner / "transistors"
     wave = read_table(folder / "mod_dc.dat", COLUMNS)
     time, vdd = wave["time"], SUPPLY[corner]
     release = release_time(time, wave["v(xdut.int_rst)"], vdd)
@@ -92,6 +95,58 @@ def dc_plot(corner="typ"):
     figure.savefig(OUT / "mod_dc.png", dpi=90)
 
 
+# ------------------------------------------------------------------------------
+# First-integrator loop gain
+# ------------------------------------------------------------------------------
+
+def loop_plot():
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    for corner in ("typ", "slow_hot", "slow_cold", "fast_cold"):
+        path = RUNS / "modulator.sim.int1_loop/spec/int1_loop" / corner / "int1_loop_p2.dat"
+        if not path.exists():
+            continue
+        wave = read_table(path, ["frequency", "tdb", "tph"])
+        top.semilogx(wave["frequency"], wave["tdb"], label=corner)
+        bottom.semilogx(wave["frequency"], wave["tph"], label=corner)
+    top.axhline(0, color="k", linestyle=":")
+    bottom.axhline(-180 + 55, color="k", linestyle="--", label="55 deg margin")
+    top.set_ylabel("loop gain (dB)")
+    bottom.set_ylabel("phase (deg)")
+    bottom.set_xlabel("frequency (Hz)")
+    top.set_ylim(-40, 70)
+    top.legend(fontsize=8)
+    bottom.legend(fontsize=8)
+    top.set_title("int1_loop, extracted OTA1, charge transfer (p2)")
+    figure.tight_layout()
+    figure.savefig(OUT / "int1_loop.png", dpi=90)
+
+
+# ------------------------------------------------------------------------------
+# Model output spectrum
+# ------------------------------------------------------------------------------
+
+def spectrum_plot(corner, out):
+    bits = read_bitstream(RUNS / "modulator.sim.model/spec/model" / corner / "model_bits.txt")
+    rate, band_bin = 2.56e6, len(bits) // 256
+    power = power_spectrum(bits * 0.5)
+    frequency = np.arange(power.size) * rate / len(bits)
+    figure, axis = plt.subplots(figsize=(6.4, 3.8))
+    axis.semilogx(frequency[1:], 10 * np.log10(power[1:] / 0.125 + 1e-30), lw=0.5)
+    axis.axvline(10e3, color="k", linestyle=":")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("power (dBFS)")
+    axis.set_ylim(-180, 0)
+    snr = sndr_db(bits, TONE_BIN, band_bin)
+    axis.set_title(f"model, {corner}, -6 dBFS tone at 4.96 kHz, one phase of 2^16: {snr:.1f} dB")
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 if __name__ == "__main__":
-    step_plot()
-    dc_plot()
+    if sys.argv[1:2] == ["spectrum"]:
+        spectrum_plot(sys.argv[2], sys.argv[3])
+    else:
+        step_plot()
+        loop_plot()
+        spectrum_plot("slow_hot", OUT / "model_spectrum.png")
+        dc_plot()

@@ -127,6 +127,16 @@ def read_bitstream(path):
     return np.where(bits > 0, 1.0, -1.0)
 
 
+def write_bitstream(path, bits):
+    """Writes +1 and -1 bits in the form that read_bitstream reads."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or not np.all(np.abs(bits) == 1):
+        raise DataError("a bitstream holds only +1 and -1")
+    with open(path, "w") as stream:
+        stream.write(f"bits {bits.size}\n")
+        stream.writelines("+1\n" if bit > 0 else "-1\n" for bit in bits)
+
+
 # ------------------------------------------------------------------------------
 # Model SNDR
 # ------------------------------------------------------------------------------

@@ -1,0 +1,198 @@
+# ==============================================================================
+# bench.py             model and whole-circuit command benches
+# ==============================================================================
+
+import argparse
+import math
+import subprocess
+import sys
+
+from model import blocks
+from model.bitstream import DataError, read_info, read_table
+from model.blocks import Corner, need
+from model.loop import LoopParameters, dc_mean, simulate
+from model.noise import report_lines
+from model.post_dc import COLUMNS, measure
+from model.sndr import PHASES, tone, write_bitstream
+
+# Integrator-2 scale for its kT/C and summing-node parasitic. The loop itself
+# takes a2, b2 and beta2 as measured.
+CI2 = 1e-12
+
+DC_LEVEL    = 0.25
+DC_CYCLES   = 200
+DC_SETTLING = 8
+
+
+# ------------------------------------------------------------------------------
+# Parameters from the blocks
+# ------------------------------------------------------------------------------
+
+def decibels(value):
+    return 10 ** (value / 20)
+
+
+def p2_width(edges, period):
+    """p2 high time from the clock-generator bench, the transfer time of both integrators."""
+    rise, fall = need(edges, "clk_edges", "t_p2r", "t_p2f")
+    return (fall - rise) % period
+
+
+def integrator1(caps, op, loop):
+    """Capacitors, gain, bandwidth and slew of the first integrator.
+
+    The loop bench's p2 loop gain is beta A at DC and crosses 0 dB at beta
+    GBW, so beta comes from it and the open-loop gain, and the island
+    capacitance is what beta leaves beyond Ci1, Cs1 and the top plate.
+    """
+    ci1p, ci1n, cs1p, cs1n, cp_top = need(caps, "int1_caps", "ci1p_pf", "ci1n_pf", "cs1p_pf", "cs1n_pf",
+                                          "cp_top_ff")
+    gain_db, slew = need(op, "ota1_op", "gain_db", "slew_vus")
+    loop_db, crossing = need(loop, "int1_loop", "loop_gain_p2_db", "ugf_p2_mhz")
+    cs1, ci1, cp_top = (cs1p + cs1n) / 2 * 1e-12, (ci1p + ci1n) / 2 * 1e-12, cp_top * 1e-15
+    beta = decibels(loop_db - gain_db)
+    island = ci1 / beta - ci1 - cs1 - cp_top
+    if not 0 < beta < 1 or island < 0:
+        raise DataError(f"integrator 1: beta {beta:.3f} from the loop and open-loop gains leaves "
+                        f"{island * 1e15:.0f} fF on the island")
+    return dict(cs1=cs1, ci1=ci1, cp_top=cp_top, c_island=island, gain1=decibels(gain_db),
+                gbw1=crossing * 1e6 / beta, slew1=slew * 1e6)
+
+
+def integrator2(step, op, loop):
+    a2, b2 = need(step, "int2_step", "a2", "b2")
+    (gain_db,) = need(op, "ota2_op", "gain_db")
+    loop_db, crossing = need(loop, "int2_loop", "loop_gain_p2_db", "ugf_p2_mhz")
+    beta = decibels(loop_db - gain_db)
+    parasitic = CI2 * (1 / beta - 1 - a2 - b2)
+    if not 0 < beta < 1 or parasitic < 0:
+        raise DataError(f"integrator 2: beta {beta:.3f} from the loop and open-loop gains is more "
+                        f"than its capacitors allow")
+    return dict(a2=a2, b2=b2, cs2=a2 * CI2, ci2=CI2, cp2=parasitic, gain2=decibels(gain_db),
+                gbw2=crossing * 1e6 / beta)
+
+
+def noise_spectrum(corner):
+    """OTA1's input-referred .noise spectrum written by its noise bench, in V^2/Hz."""
+    path = corner.folder / "blocks" / "ota1_noise" / "ota1_noise_spectrum.dat"
+    table = read_table(path, ["frequency", "inoise_spectrum"], least_rows=10)
+    return table["frequency"], table["inoise_spectrum"] ** 2
+
+
+def parameters(corner, noisy):
+    """Loop parameters at the corner; noisy adds noise, offsets and capacitor mismatch.
+
+    The transistor run has no noise and no mismatch, so the comparison with it
+    takes the loop without them.
+    """
+    runs = [("clk_edges", False), ("int2_step", False), ("int1_caps", noisy), ("ota1_op", False),
+            ("int1_loop", False), ("ota2_op", False), ("int2_loop", False)]
+    if noisy:
+        runs[1:1] = [("comp_offset", True)]
+        runs += [("ota1_offset", True), ("ota1_noise", False)]
+    found = corner.run_all(runs)
+
+    values = dict(temperature=corner.temp, noise=noisy)
+    values["t_settle"] = p2_width(found["clk_edges"], 1 / LoopParameters.rate)
+    values.update(integrator1(found["int1_caps"], found["ota1_op"], found["int1_loop"]))
+    values.update(integrator2(found["int2_step"], found["ota2_op"], found["int2_loop"]))
+    if noisy:
+        values["vos1"] = need(found["ota1_offset"], "ota1_offset", "vos_mv")[0] * 1e-3
+        values["vos_comp"] = need(found["comp_offset"], "comp_offset", "offset_mv")[0] * 1e-3
+        values["en1"] = need(found["ota1_noise"], "ota1_noise", "en_nv")[0] * 1e-9
+        values["noise_frequency"], values["noise_density"] = noise_spectrum(corner)
+    return LoopParameters(**values)
+
+
+def parameter_lines(p):
+    """The loop's parameters as figures, in the units of the datasheet."""
+    figures = {
+        "t_settle_ns":  p.t_settle * 1e9,
+        "a1":           p.a1,
+        "cp_top_ff":    p.cp_top * 1e15,
+        "c_island_pf":  p.c_island * 1e12,
+        "beta1":        p.beta1,
+        "gain1_db":     20 * math.log10(p.gain1),
+        "gbw1_mhz":     p.gbw1 * 1e-6,
+        "slew1_vus":    p.slew1 * 1e-6,
+        "a2":           p.a2,
+        "b2":           p.b2,
+        "beta2":        p.beta2,
+        "gain2_db":     20 * math.log10(p.gain2),
+        "gbw2_mhz":     p.gbw2 * 1e-6,
+    }
+    if p.noise:
+        figures.update(vos1_mv=p.vos1 * 1e3, vos_comp_mv=p.vos_comp * 1e3, en1_nv=p.en1 * 1e9)
+    return [f"{name} = {value:.6g}" for name, value in figures.items()]
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def model_bench(corner):
+    """SNDR and every noise term of the model at the corner.
+
+    The first tone phase's bitstream is kept in the run folder for the
+    spectrum plot.
+    """
+    loop = parameters(corner, noisy=True)
+    bits, _, _ = simulate(loop, tone(PHASES[0]))
+    write_bitstream(corner.folder / "model_bits.txt", bits)
+    return parameter_lines(loop) + report_lines(loop)
+
+
+def transistor_run(corner):
+    """The whole modulator on transistors, benches/mod_dc.sp, in its own folder."""
+    title, body = blocks.deck_body("benches/mod_dc.sp")
+    work = corner.folder / "transistors"
+    work.mkdir(parents=True, exist_ok=True)
+    deck = work / "run.sp"
+    deck.write_text(f"{title}\n{corner.header}.include {corner.netlist}\n{body}")
+    with open(work / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    text = (work / "run.log").read_text()
+    try:
+        if result.returncode != 0:
+            raise DataError(f"ngspice exit status {result.returncode}")
+        blocks.figures(text)
+    except DataError as error:
+        raise DataError(f"transistor run: {error} (see {work / 'run.log'})") from None
+    wave = read_table(work / "mod_dc.dat", COLUMNS)
+    info = read_info(work / "mod_dc.info", ["input_fs", "period_s"])
+    if info["input_fs"] != DC_LEVEL:
+        raise DataError(f"the transistor deck converts {info['input_fs']} FS, the model {DC_LEVEL}")
+    return measure(wave, info, corner.vdd, DC_CYCLES, DC_SETTLING)
+
+
+def dc_bench(corner):
+    """Model first, then the transistors, at +0.25 FS, and the gap between their means."""
+    loop = parameters(corner, noisy=False)
+    model_mean = dc_mean(loop, DC_LEVEL, DC_CYCLES, DC_SETTLING)
+    lines = [f"model_mean_fs = {model_mean:.6g}"]
+    print("\n".join(lines), flush=True)
+    figures = transistor_run(corner)
+    figures["mean_gap_fs"] = abs(model_mean - figures["mean_fs"])
+    return [f"{name} = {value:.6g}" for name, value in figures.items()]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model and whole-circuit command benches")
+    parser.add_argument("bench", choices=["model", "dc"])
+    args = parser.parse_args(argv)
+    corner = None
+    try:
+        corner = Corner()
+        lines = model_bench(corner) if args.bench == "model" else dc_bench(corner)
+    except DataError as error:
+        print(f"Error: {args.bench} bench: {error}")
+        return 1
+    finally:
+        for name, seconds in corner.log if corner else []:
+            print(f"block {name}: {seconds:.1f} s", file=sys.stderr)
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
