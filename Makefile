@@ -5,7 +5,7 @@
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all test typ signoff layout crossings clean
+.PHONY: all test typ signoff layout flow crossings clean
 
 all: rtl layout
 
@@ -32,6 +32,15 @@ build/extracted/ota1_merged.spice: build/layout/ota1.gds $(OTA1_SOURCES) layout/
 
 build/extracted/ota1_open.spice: build/extracted/ota1_merged.spice layout/break_loops.py
 	$(PYTHON) layout/break_loops.py $< $@
+
+# ------------------------------------------------------------------------------
+# OpenROAD flow of sd_ctrl
+# ------------------------------------------------------------------------------
+# About 80 s on one thread, in build/flow. The logic_flow bench runs it afresh,
+# so all does not.
+
+flow:
+	flow/sd_ctrl_flow.sh
 
 # ------------------------------------------------------------------------------
 # Tests and runs

@@ -62,7 +62,7 @@ corner below.
 | ota2_cmfb_pm (locked) | at least 45 deg | 67.7 deg | slow_hot | ota2_cm_loop | schematic |
 | logic_bench, logic_reset (locked) | 0 failures, 0 unknown | 0, 0 | RTL in Icarus | logic_bench | RTL |
 | model_sndr, model_agreement (locked) | at least 80 dB, at most 0.01 FS | not built | | pending | model (not built) |
-| logic_route, logic_setup, logic_hold (locked) | 0, 0 ns, 0 ns | not built | | pending | routed layout (not built) |
+| logic_route, logic_setup, logic_hold (locked) | 0, 0 ns, 0 ns | 0, 19.28 ns, 0.125 ns | slow and fast Liberty, 5% derate (a `signoff sim` run, not yet in CI) | logic_flow | routed sd_ctrl from the OpenROAD flow |
 | ota1_flicker | at most 90 nV/rtHz at 1 kHz | 80.1 nV/rtHz | slow_hot | ota1_noise (.noise, an estimate) | extracted OTA1 |
 | ota1_noise | at most 11 nV/rtHz | 10.8 nV/rtHz | slow_hot | ota1_noise (.noise, an estimate) | extracted OTA1 |
 | ota1_slew | at least 10 V/us | 11.7 V/us | slow_hot | ota1_op | extracted OTA1 |
@@ -155,7 +155,7 @@ The folders below hold the design and its verification.
 | ip/       | SPICE subcircuits, one block a file                   |
 | layout/   | OTA1 layout, finger merge, loop opening, kit rules    |
 | rtl/      | sd_ctrl in SystemVerilog and its testbench             |
-| flow/     | Yosys synthesis to kit cells and the netlist writer   |
+| flow/     | Yosys synthesis, netlist writer, OpenROAD flow of sd_ctrl |
 | benches/  | ngspice testbenches                                   |
 | model/    | bitstream mean, settling and post-processing code     |
 | signoff/  | sign-off configuration, locked limits, pending list   |
@@ -175,6 +175,9 @@ clock edge, and looser settings either let held latches flip or stopped
 with "timestep too small" (design notes, sections 2 to 4 and 18). The plan's
 aim of 30 minutes a corner is not reached.
 
+The logic_flow bench runs sd_ctrl through the OpenROAD flow, from synthesis
+to the routed layout and its final report, in 72 to 80 s on one thread.
+
 The whole of CI (build, layout and extraction, tests, and both sign-offs
 with their planted faults) runs the four mod_dc corners in parallel with the
 short benches. Its last whole run, of commit 6ef183c in a clean clone with
@@ -187,7 +190,7 @@ prints its time on its last line.
 
 signoff/pending lists every row and part that is not met or not built, and
 CI prints it. The behavioural model with its SNDR and agreement rows and
-its planted fault, and the logic's OpenROAD flow are not built yet. The
+its planted fault are not built yet. The
 crossing runs (`make crossings`, recorded in
 doc/crossings.md) miss rows of the bias block and OTA2 there, which are
 listed as well. The modulator's sign-off therefore ends SIGNOFF OPEN, not
