@@ -537,3 +537,55 @@ as a string in its control loop, which ngspice reads as vectors, so both
 passes ran with Cs1 and Cs2 connected together and printed equal margins;
 the loop now runs over numbered states, and p1 and p2 read apart (66.2 and
 65.7 degrees at slow_hot in that run).
+
+32. Block decks of the model bench
+==================================
+
+comp_offset, the comparator's offset from a slow ramp, first ran with
+ngspice's default options and stopped with "timestep too small" at the
+node clk after 43 us, at a clock edge of the kit-cell loads. With
+second-order gear, reltol 1e-4, 1 fF on every node and a 2 ns maximum
+step, the settings that keep the whole-circuit run going, it ran through,
+and the ramp was shortened to 40 periods each way (1 mV a decision) to keep
+it near half a minute. int1_caps first lost its capacitances between
+analyses, because ngspice drops the vectors of a plot when the next
+analysis starts, so each result is now held as a variable. The spectrum
+that ota1_noise writes for the model came out empty at first: after a swept
+.noise analysis the current plot is the integrated one, and the deck now
+steps back to the spectrum before writing it.
+
+33. Spectrum estimate of the model
+==================================
+
+With the plain mean taken out before the window, one tone phase of the
+ideal loop read 79.1 dB instead of 83.1 dB. The loop's first bits are off
+by one sample at start-up, which moves the record's mean, and the window
+turns that mean into a lobe over the lowest bins. Taking out the
+window-weighted mean clears the lobe exactly. The four tone phases were
+first 0, pi/2, pi and 3 pi/2, but the ideal loop is odd, so they gave only
+two bit patterns (85.3 and 83.1 dB); they are now spread over half a period
+(0 to 3 pi/4), which gives 84.9 dB for the ideal loop.
+
+34. Loop-error line of the noise budget
+=======================================
+
+The model prints the line for integrator 2, the comparator, settling and
+gain errors as the in-band noise of the loop with every non-ideality but no
+noise source, less that of the ideal loop. Both are deterministic
+quantization patterns, and any small change of the loop moves the pattern
+noise by about a tenth. Over eight tone phases the scatter is still about
+6e-12 V^2, and at every sign-off corner the line came out below zero
+(-0.7e-11 to -1.3e-11 V^2): the loop's own errors are below what this
+difference can resolve. The line is printed as it is, not set to zero. With
+the planted Ci1 fault it reads 1.3e-10 V^2, so a real loop error shows.
+
+35. Stock flow of sd_ctrl
+=========================
+
+With 30% utilisation the flow made a 42 um core, and the stock power grid's
+TopMetal stripes did not fit it (PDN-0185). The die is now fixed at
+100 um and the core at 60 um. The reset test's patched copies of the RTL
+first reported none of the late-clock cases: the RTL has no timescale, so
+in Icarus a delay of 250 in the patch meant 250 s and its condition never
+held. The test now adds a timescale to its copy, and all seven outputs are
+caught after reset, after a short rst_n pulse and with a late clock.

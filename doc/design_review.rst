@@ -16,7 +16,7 @@ runs (R11 to R16), and the revised noise, CPU and verification budgets were
 read once more (R17 to R20). Since OTA1 is drawn, the benches named below
 simulate its extraction wherever they instantiate it. The table below gives each failing case, its
 severity, the fix taken into the design and the bench or run that covers it
-now. A case whose bench is not built yet stands in signoff/pending.
+now.
 
 .. list-table::
    :header-rows: 1
@@ -33,15 +33,19 @@ now. A case whose bench is not built yet stands in signoff/pending.
      - high
      - One bound on en^2 GBW (1 + Cp/Cs1)^2 at 105 C: en at most
        11 nV/rtHz, GBW 18 to 22 MHz at typ, Cc at least 1.25 pF.
-     - ota1_noise (row ota1_noise, every corner; 10.7 nV/rtHz at
-       slow_hot). The model's noise lines are pending with the model.
+     - ota1_noise (row ota1_noise, every corner; 10.8 nV/rtHz at
+       slow_hot). The model bench prints each noise term beside its
+       budget line at every corner, and
+       tests/test_model_noise.py fails if the top-plate factor is dropped.
    * - R2
      - A DAC weight of 0.5 in integrator 2 costs 3 to 7 dB of SQNR, and Cd2
        floating in p1 makes the loop diverge. No mean row catches either.
      - high
      - Cd2/Ci2 = 0.25, Cd2 left plates shorted in p1 and switched to the
        references in p2d, Cs2 left plates shorted in p2.
-     - int2_step (rows int2_a2 and int2_b2). The model test is pending.
+     - int2_step (rows int2_a2 and int2_b2), whose a2 and b2 the model
+       bench reads. tests/test_model_loop.py fails with b2 = 0.5 or an
+       ideal SQNR below 83 dB.
    * - R3
      - A reset switch across Ci puts the PMOS pair's input at vcmo, where its
        tail leaves saturation, and recovery takes longer than the settling
@@ -67,7 +71,10 @@ now. A case whose bench is not built yet stands in signoff/pending.
      - high
      - A short model bench apart from the agreement bench, faults aimed at
        short benches, run times measured.
-     - CI time in the README. The model and agree benches are pending.
+     - The model bench (block simulations and the model, about two
+       minutes a corner) beside mod_dc, which runs the same block
+       simulations and the model before its transistor run. The planted
+       fault int1_ci1_unit aims at the model bench. CI time in the README.
    * - R6
      - The bottom-plate step at p2d kicks OTA1's output past 0.4 V and the
        summing node below ground.
@@ -144,8 +151,9 @@ now. A case whose bench is not built yet stands in signoff/pending.
        area), tail 104 uA, nulling resistor 3.0 kohm, Cc 6.9 pF and, since
        OTA1 is drawn, 7.35 pF (design notes, section 26).
      - ota1_noise on the extracted OTA1 (row ota1_flicker, at most
-       90 nV/rtHz at every corner; 80.1 at slow_hot). The noise budget in the datasheet, section 6.
-       The model's noise lines are pending with the model.
+       90 nV/rtHz at every corner; 80.1 at slow_hot). The model bench's
+       flicker line at every corner, and the noise budget in the
+       datasheet, section 6.
    * - R12
      - The loop benches used their own copy of the integrator networks,
        without wiring, the DAC-path rppd and bottom-plate loads, and read
@@ -196,8 +204,9 @@ now. A case whose bench is not built yet stands in signoff/pending.
      - high
      - Only the switched top-plate parasitic Cp_top multiplies the noise;
        the island's capacitance only lowers beta.
-     - The noise budget in the datasheet, section 6. The model's unit test
-       is pending with the model.
+     - The model's thermal line, and tests/test_model_noise.py with a
+       known en, Cp_top and island capacitance, which fails if the factor
+       is dropped or the island is put in its place.
    * - R18
      - A wider pair at a fixed tail raises gm/Id and lowers the slew rate.
      - high
@@ -219,5 +228,7 @@ now. A case whose bench is not built yet stands in signoff/pending.
      - medium
      - Block simulations and the model run first in mod_dc, and mod_dc
        runs no .noise.
-     - Not built yet: mod_dc stays a plain deck until the model lands.
+     - mod_dc is a command bench (model/bench.py) that runs the block
+       simulations and the model before the transistor deck and stops on
+       the first failure; the model bench runs the same chain.
 

@@ -59,9 +59,10 @@ def integrator1(caps, op, loop):
                 gbw1=crossing * 1e6 / beta, slew1=slew * 1e6)
 
 
-def integrator2(step, op, loop):
+def integrator2(step, op, slew, loop):
     a2, b2 = need(step, "int2_step", "a2", "b2")
     (gain_db,) = need(op, "ota2_op", "gain_db")
+    (rate,) = need(slew, "ota2_slew", "slew_vus")
     loop_db, crossing = need(loop, "int2_loop", "loop_gain_p2_db", "ugf_p2_mhz")
     beta = decibels(loop_db - gain_db)
     parasitic = CI2 * (1 / beta - 1 - a2 - b2)
@@ -69,7 +70,7 @@ def integrator2(step, op, loop):
         raise DataError(f"integrator 2: beta {beta:.3f} from the loop and open-loop gains is more "
                         f"than its capacitors allow")
     return dict(a2=a2, b2=b2, cs2=a2 * CI2, ci2=CI2, cp2=parasitic, gain2=decibels(gain_db),
-                gbw2=crossing * 1e6 / beta)
+                gbw2=crossing * 1e6 / beta, slew2=rate * 1e6)
 
 
 def noise_spectrum(corner):
@@ -86,7 +87,7 @@ def parameters(corner, noisy):
     takes the loop without them.
     """
     runs = [("clk_edges", False), ("int2_step", False), ("int1_caps", noisy), ("ota1_op", False),
-            ("int1_loop", False), ("ota2_op", False), ("int2_loop", False)]
+            ("int1_loop", False), ("ota2_op", False), ("ota2_slew", False), ("int2_loop", False)]
     if noisy:
         runs[1:1] = [("comp_offset", True)]
         runs += [("ota1_offset", True), ("ota1_noise", False)]
@@ -95,7 +96,7 @@ def parameters(corner, noisy):
     values = dict(temperature=corner.temp, noise=noisy)
     values["t_settle"] = p2_width(found["clk_edges"], 1 / LoopParameters.rate)
     values.update(integrator1(found["int1_caps"], found["ota1_op"], found["int1_loop"]))
-    values.update(integrator2(found["int2_step"], found["ota2_op"], found["int2_loop"]))
+    values.update(integrator2(found["int2_step"], found["ota2_op"], found["ota2_slew"], found["int2_loop"]))
     if noisy:
         values["vos1"] = need(found["ota1_offset"], "ota1_offset", "vos_mv")[0] * 1e-3
         values["vos_comp"] = need(found["comp_offset"], "comp_offset", "offset_mv")[0] * 1e-3
@@ -120,6 +121,7 @@ def parameter_lines(p):
         "beta2":        p.beta2,
         "gain2_db":     20 * math.log10(p.gain2),
         "gbw2_mhz":     p.gbw2 * 1e-6,
+        "slew2_vus":    p.slew2 * 1e-6,
     }
     if p.noise:
         figures.update(vos1_mv=p.vos1 * 1e3, vos_comp_mv=p.vos_comp * 1e3, en1_nv=p.en1 * 1e9)

@@ -24,6 +24,7 @@ DECKS = {
     "ota1_offset": "benches/ota1_offset.sp",
     "int2_step":   "benches/int2_step.sp",
     "ota2_op":     "benches/ota2_op.sp",
+    "ota2_slew":   "benches/ota2_slew.sp",
     "int2_loop":   "benches/int2_loop.sp",
     "clk_edges":   "benches/clk_edges.sp",
     "comp_offset": "benches/comp_offset.sp",

@@ -123,8 +123,9 @@ def test_integrator1_names_a_missing_figure():
 def test_integrator2_beta_from_the_loop_gain():
     step, op = {"a2": 0.5, "b2": 0.25}, {"gain_db": 50.0}
     loop = {"loop_gain_p2_db": 50.0 + 20 * math.log10(0.5), "ugf_p2_mhz": 12.0}
-    found = integrator2(step, op, loop)
+    found = integrator2(step, op, {"slew_vus": 5.0}, loop)
     assert found["gbw2"] == pytest.approx(24e6)
+    assert found["slew2"] == pytest.approx(5e6)
     assert found["cp2"] == pytest.approx(0.25e-12)
     assert 1 / (1 + found["a2"] + found["b2"] + found["cp2"] / found["ci2"]) == pytest.approx(0.5)
 
@@ -132,8 +133,17 @@ def test_integrator2_beta_from_the_loop_gain():
 def test_integrator2_fails_when_beta_exceeds_its_capacitors():
     loop = {"loop_gain_p2_db": 50.0 + 20 * math.log10(0.8), "ugf_p2_mhz": 12.0}
     with pytest.raises(DataError, match="integrator 2"):
-        integrator2({"a2": 0.5, "b2": 0.25}, {"gain_db": 50.0}, loop)
+        integrator2({"a2": 0.5, "b2": 0.25}, {"gain_db": 50.0}, {"slew_vus": 5.0}, loop)
 
 
 def test_decibels():
     assert decibels(20) == pytest.approx(10)
+
+
+def test_written_bitstream_reads_back(tmp_path):
+    from model.sndr import read_bitstream, write_bitstream
+    bits = [1.0, -1.0, -1.0, 1.0]
+    write_bitstream(tmp_path / "bits.txt", bits)
+    assert list(read_bitstream(tmp_path / "bits.txt")) == bits
+    with pytest.raises(DataError):
+        write_bitstream(tmp_path / "bad.txt", [1.0, 0.0])
