@@ -29,6 +29,12 @@ PERIOD = 390.625e-9
 SUPPLY = {"typ": 1.2, "slow_hot": 1.08, "slow_cold": 1.08, "fast_cold": 1.32}
 
 
+def run_folder(bench, corner):
+    """The newest run of a bench at a corner among the signoff sim folders."""
+    found = sorted(RUNS.glob(f"modulator.sim*/spec/{bench}/{corner}"), key=lambda path: path.stat().st_mtime)
+    return found[-1] if found else RUNS / f"modulator.sim.{bench}/spec/{bench}/{corner}"
+
+
 # ------------------------------------------------------------------------------
 # First-integrator step
 # ------------------------------------------------------------------------------
@@ -36,7 +42,7 @@ SUPPLY = {"typ": 1.2, "slow_hot": 1.08, "slow_cold": 1.08, "fast_cold": 1.32}
 def step_plot():
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
     for corner in ("typ", "slow_hot", "slow_cold", "fast_cold"):
-        path = RUNS / "modulator.sim.int1_step/spec/int1_step" / corner / "int1_step.dat"
+        path = run_folder("int1_step", corner) / "int1_step.dat"
         if not path.exists():
             continue
         wave = read_table(path, STEP_COLUMNS)
@@ -66,7 +72,7 @@ def step_plot():
 # ------------------------------------------------------------------------------
 
 def dc_plot(corner="typ"):
-    folder = RUNS / "modulator.sim.mod_dc/spec/mod_dc" / corner / "transistors"
+    folder = run_folder("mod_dc", corner) / "transistors"
     wave = read_table(folder / "mod_dc.dat", COLUMNS)
     time, vdd = wave["time"], SUPPLY[corner]
     release = release_time(time, wave["v(xdut.int_rst)"], vdd)
@@ -102,7 +108,7 @@ def dc_plot(corner="typ"):
 def loop_plot():
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
     for corner in ("typ", "slow_hot", "slow_cold", "fast_cold"):
-        path = RUNS / "modulator.sim.int1_loop/spec/int1_loop" / corner / "int1_loop_p2.dat"
+        path = run_folder("int1_loop", corner) / "int1_loop_p2.dat"
         if not path.exists():
             continue
         wave = read_table(path, ["frequency", "tdb", "tph"])
@@ -126,7 +132,7 @@ def loop_plot():
 # ------------------------------------------------------------------------------
 
 def spectrum_plot(corner, out):
-    bits = read_bitstream(RUNS / "modulator.sim.model/spec/model" / corner / "model_bits.txt")
+    bits = read_bitstream(run_folder("model", corner) / "model_bits.txt")
     rate, band_bin = 2.56e6, len(bits) // 256
     power = power_spectrum(bits * 0.5)
     frequency = np.arange(power.size) * rate / len(bits)
