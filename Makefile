@@ -5,7 +5,7 @@
 PYTHON ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all test typ signoff layout crossings clean
+.PHONY: all test typ signoff layout crossings changes clean
 
 all: rtl layout
 
@@ -63,6 +63,17 @@ CROSSING_CORNERS := fast_hot_low,fast_passives_slow,slow_passives_fast
 crossings: all
 	-signoff sim flow/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
 	$(PYTHON) flow/crossings_table.py build/crossings/spec/table.md doc/crossings.md
+
+# ------------------------------------------------------------------------------
+# Reference-design comparisons outside CI
+# ------------------------------------------------------------------------------
+
+CHANGE_BENCHES := change_stage1 change_cmfb change_input_cm change_comp change_comp_step change_bias
+CHANGE_CORNERS := typ,slow_hot,slow_cold,fast_cold
+
+changes: all
+	signoff sim flow/changes.toml $(CHANGE_BENCHES) --corner $(CHANGE_CORNERS) -j 2 --out build/changes
+	$(PYTHON) flow/changes_table.py build/changes/spec doc/changes.md
 
 clean:
 	rm -rf build

@@ -195,6 +195,8 @@ SIGNOFF PASS. The drawn OTA1's own sign-off, signoff/ota1.toml, ends SIGNOFF
 PASS.
 
 The other documents are doc/datasheet.rst, doc/design_review.rst (the plan
-review with the bench that covers each case) and doc/design_notes.rst (each
-design failure met, its cause and its fix). doc/plots.py writes the plots of
+review with the bench that covers each case), doc/design_notes.rst (each
+design failure met, its cause and its fix) and doc/changes.md, written by
+`make changes` outside CI, which sets OTA1 beside the reference design's
+choices at 1.2 V. doc/plots.py writes the plots of
 the datasheet from the bench runs.
