@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 # numpy would otherwise take every core for its small transforms
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all test model typ signoff layout flow crossings clean
+.PHONY: all test model typ signoff layout flow crossings changes clean
 
 all: rtl layout
 
@@ -81,6 +81,17 @@ CROSSING_CORNERS := fast_hot_low,fast_passives_slow,slow_passives_fast
 crossings: all
 	-signoff sim flow/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --out build/crossings
 	$(PYTHON) flow/crossings_table.py build/crossings/spec/table.md doc/crossings.md
+
+# ------------------------------------------------------------------------------
+# Reference-design comparisons outside CI
+# ------------------------------------------------------------------------------
+
+CHANGE_BENCHES := change_stage1 change_cmfb change_input_cm change_comp change_comp_step change_bias
+CHANGE_CORNERS := typ,slow_hot,slow_cold,fast_cold
+
+changes: all
+	signoff sim flow/changes.toml $(CHANGE_BENCHES) --corner $(CHANGE_CORNERS) -j 2 --out build/changes
+	$(PYTHON) flow/changes_table.py build/changes/spec doc/changes.md
 
 clean:
 	rm -rf build
