@@ -59,8 +59,9 @@ model: all
 	$(PYTHON) doc/plots.py spectrum typ build/model_spectrum_typ.png
 
 typ: all
-	@echo "mod_dc at typ: 222 clock cycles of the whole modulator on transistors,"
-	@echo "about 50 minutes on one thread. The figures print at the end and stay in"
+	@echo "mod_dc at typ: the model's block simulations and DC run, about a minute,"
+	@echo "then 222 clock cycles of the whole modulator on transistors, about 50"
+	@echo "minutes on one thread. The figures print at the end and stay in"
 	@echo "build/signoff/modulator.sim.mod_dc/spec/table.md, the transistor run's log in"
 	@echo "build/signoff/modulator.sim.mod_dc/spec/mod_dc/typ/transistors/run.log."
 	signoff sim signoff/modulator.toml mod_dc --corner typ

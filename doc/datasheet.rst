@@ -23,11 +23,14 @@ common-mode feedback. A StrongARM comparator with an SR latch, a
 non-overlapping clock generator with delayed phases, and a synthesised
 control block complete the loop. The channel has no trim.
 
-This edition describes the design with its four sign-off corners closed and
-OTA1 drawn. OTA1 with both of its common-mode loops is simulated from its
+This edition describes the whole design: the four sign-off corners closed,
+OTA1 drawn, the behavioural model of the loop with its parameters taken
+from block simulations, and the control block routed by the stock OpenROAD
+flow. OTA1 with both of its common-mode loops is simulated from its
 extracted layout in every bench that instantiates it, and every other block
 from its schematic with estimated wire loads. Each figure names the bench
-that made it and says where it does not come from the extraction.
+that made it and whether it comes from the extraction, the schematic, the
+model or the logic.
 
 2. Operating conditions
 =======================
@@ -95,49 +98,61 @@ capacitor.
 ==============
 
 The table gives the worst figure of each row over the corners typ,
-slow_hot, slow_cold and fast_cold, from `signoff sim` runs of the named
-bench with the extracted OTA1, which equal those of the whole CI run of
-commit 6ef183c. Rows marked locked carry the specification's limits. The mod_dc rows come from the 222-cycle
-whole-circuit run at +0.25 FS, whose figures at each corner are in the
-README. Three rows read OTA1's schematic sub-blocks, because a bench cannot
-probe a device of the flat extraction: ota1_sat, ota1_iq and
-int1_reset_sum. The common-mode loop rows break the loops in ota1_open,
-the extraction with both loops ending on ports.
+slow_hot, slow_cold and fast_cold, from the run named under it. Rows marked
+locked carry the specification's limits. In the netlist column, extracted
+means the extracted OTA1 with every other block from its schematic,
+schematic means schematics only (three rows read OTA1's schematic
+sub-blocks, because a bench cannot probe a device of the flat extraction),
+model means the behavioural model with parameters from block simulations
+of the extracted OTA1 and the other schematics, and RTL and routed mean the
+control block's SystemVerilog and its routed layout. The mod_dc rows come
+from the 222-cycle whole-circuit run at +0.25 FS, whose figures at each
+corner are in section 9. The common-mode loop rows break the loops in
+ota1_open, the extraction with both loops ending on ports.
 
-=====================  =================  =============  ==========  ==============
-Row                    Limit              Figure         Where       Bench
-=====================  =================  =============  ==========  ==============
-mod_mean_typ (locked)  <= 0.02 FS         0.0002 FS      typ         mod_dc
-mod_mean (locked)      <= 0.03 FS         0.0041 FS      slow_cold   mod_dc
-int1_swing (locked)    <= 0.4 V           0.307 V        slow_hot    mod_dc
-int2_swing (locked)    <= 0.4 V           0.218 V        slow_cold   mod_dc
-power (locked)         <= 1.2 mW          0.391 mW       typ         mod_dc
-int1_settle (locked)   <= 180 ns          152.8 ns       slow_hot    int1_step
-ota1_pm (locked)       >= 55 deg          71.0 deg       slow_hot    int1_loop
-ota1_cmfb_pm (locked)  >= 45 deg          60.2 deg       slow_hot    ota1_cm_loop
-ota1_offset (locked)   <= 6 mV            0.95 mV        typ, 30     ota1_offset
-ota2_pm (locked)       >= 55 deg          64.3 deg       slow_cold   int2_loop
-ota2_cmfb_pm (locked)  >= 45 deg          67.7 deg       slow_hot    ota2_cm_loop
-logic_bench (locked)   0 failures         0              RTL         logic_bench
-ota1_gbw               18 to 22 MHz       21.3 MHz       typ         ota1_op
-ota1_gain              >= 60 dB           62.7 dB        slow_hot    ota1_op
-ota1_slew              >= 10 V/us         11.7 V/us      slow_hot    ota1_op
-ota1_iq                15.5 to 55.6 uA    26.4-28.6 uA   all         ota1_op
-ota1_supply            <= 250 uA          236 uA         fast_cold   ota1_op
-ota1_noise             <= 11 nV/rtHz      10.8 nV/rtHz   slow_hot    ota1_noise
-ota1_flicker           <= 90 nV/rtHz      80.1 nV/rtHz   slow_hot    ota1_noise
-ota1_cm_swing          <= 20 mV           14.2 mV        fast_cold   ota1_cm_swing
-ota1_cm_swing_gain     >= 20 dB           20.25 dB       slow_hot    ota1_cm_swing
-int1_reset_sum         <= 10 mV           6.1 mV         slow_hot    int1_reset
-int1_sum_dip           <= 0.2 V           0.126 V        typ         int1_step
-ota2_gain              >= 48 dB           51.5 dB        slow_hot    ota2_op
-int2_b2                0.245 to 0.255     0.2509         fast_cold   int2_step
-int2_cm_return         +-10 mV            0.25 mV        slow_hot    int2_cm
-bias_vcmi              0.25 to 0.35 V     0.281 V        fast_cold   bias_op
-comp_delay             <= 20 ns           2.30 ns        slow_cold   comp_delay
-comp_memory            decided right      1              all         comp_delay
-clk_nonoverlap         >= 2 ns            2.84 ns        fast_cold   clk_edges
-=====================  =================  =============  ==========  ==============
+====================================  ===============  ============  ============  ==============  ===================
+Row                                   Limit            Figure        Where         Bench           Netlist
+====================================  ===============  ============  ============  ==============  ===================
+mod_mean_typ (locked)                 <= 0.02 FS       0.0002 FS     typ           mod_dc          extracted
+mod_mean (locked)                     <= 0.03 FS       0.0041 FS     slow_cold     mod_dc          extracted
+int1_swing (locked)                   <= 0.4 V         0.307 V       slow_hot      mod_dc          extracted
+int2_swing (locked)                   <= 0.4 V         0.218 V       slow_cold     mod_dc          extracted
+power (locked)                        <= 1.2 mW        0.391 mW      typ           mod_dc          extracted
+model_agreement (locked)              <= 0.01 FS       MODEL_GAP     MODEL_GAP_CO  RNER    mod_dc  model and extracted
+model_sndr (locked)                   >= 80 dB         81.71 dB      slow_hot      model           model
+model_sndr_stretch (stretch, missed)  >= 86 dB         81.71 dB      slow_hot      model           model
+int1_settle (locked)                  <= 180 ns        152.8 ns      slow_hot      int1_step       extracted
+ota1_pm (locked)                      >= 55 deg        71.0 deg      slow_hot      int1_loop       extracted
+ota1_cmfb_pm (locked)                 >= 45 deg        60.2 deg      slow_hot      ota1_cm_loop    extracted
+ota1_offset (locked)                  <= 6 mV          0.95 mV       typ, 30       ota1_offset     extracted
+ota2_pm (locked)                      >= 55 deg        64.3 deg      slow_cold     int2_loop       schematic
+ota2_cmfb_pm (locked)                 >= 45 deg        67.7 deg      slow_hot      ota2_cm_loop    schematic
+logic_bench (locked)                  0 failures       0             RTL           logic_bench     RTL
+logic_reset (locked)                  0 unknown        0             RTL           logic_bench     RTL
+logic_route (locked)                  0 violations     0             routed        logic_flow      routed
+logic_setup (locked)                  >= 0 ns          19.28 ns      slow Lib.     logic_flow      routed
+logic_hold (locked)                   >= 0 ns          0.125 ns      fast Lib.     logic_flow      routed
+ota1_gbw                              18 to 22 MHz     21.3 MHz      typ           ota1_op         extracted
+ota1_gain                             >= 60 dB         62.7 dB       slow_hot      ota1_op         extracted
+ota1_slew                             >= 10 V/us       11.7 V/us     slow_hot      ota1_op         extracted
+ota1_iq                               15.5 to 55.6 uA  26.4-28.6 uA  all           ota1_op         schematic
+ota1_supply                           <= 250 uA        236 uA        fast_cold     ota1_op         extracted
+ota1_noise                            <= 11 nV/rtHz    10.8 nV/rtHz  slow_hot      ota1_noise      extracted
+ota1_flicker                          <= 90 nV/rtHz    80.1 nV/rtHz  slow_hot      ota1_noise      extracted
+ota1_cm_swing                         <= 20 mV         14.2 mV       fast_cold     ota1_cm_swing   extracted
+ota1_cm_swing_gain                    >= 20 dB         20.25 dB      slow_hot      ota1_cm_swing   extracted
+int1_reset_sum                        <= 10 mV         6.1 mV        slow_hot      int1_reset      schematic
+int1_sum_dip                          <= 0.2 V         0.126 V       typ           int1_step       extracted
+ota2_gain                             >= 48 dB         51.5 dB       slow_hot      ota2_op         schematic
+int2_b2                               0.245 to 0.255   0.2509        fast_cold     int2_step       schematic
+int2_cm_return                        +-10 mV          0.25 mV       slow_hot      int2_cm         schematic
+bias_vcmi                             0.25 to 0.35 V   0.281 V       fast_cold     bias_op         schematic
+comp_delay                            <= 20 ns         2.30 ns       slow_cold     comp_delay      schematic
+comp_memory                           decided right    1             all           comp_delay      schematic
+clk_nonoverlap                        >= 2 ns          2.84 ns       fast_cold     clk_edges       schematic
+====================================  ===============  ============  ============  ==============  ===================
+
+RUN_SENTENCE
 
 The offset row is \|mean\| + 3 sigma of 30 fixed-seed samples at typ,
 which also meets the 3 mV stretch row; a `signoff sim` run of the same 30
@@ -146,83 +161,117 @@ thermal plateau and the density at 1 kHz of OTA1 alone from .noise, an
 estimate. The loop
 rows report the lowest margin of p1, p2 and reset on the product integrator
 networks. At the crossings outside CI the lowest OTA1 margin is 57.1 degrees
-in p1 at ff, 105 C, 1.08 V (doc/crossings.md). The step and the
-whole-circuit run are shown in the plots below.
+in p1 at ff, 105 C, 1.08 V (doc/crossings.md). The logic slacks are the
+worst of the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+with a 5% derate (section 10). The first-integrator step and its loop gain
+in p2 at the four corners are shown below.
 
 .. image:: int1_step.png
 
-.. image:: mod_dc.png
+.. image:: int1_loop.png
 
 6. Noise budget
 ===============
 
-The table fills the noise budget at slow_hot, referred to the input, for a
--6 dBFS tone (signal power 31.25 mV^2). The OTA1 lines come from ota1_noise
-and int1_loop at slow_hot with the extracted OTA1 and are estimates,
-because ngspice has no periodic noise analysis. The quantization and
-integrator-2 lines are the plan's figures from an ideal-loop run, since the
-behavioural model is not built yet.
+The model bench prints every in-band noise term, referred to the input for
+a -6 dBFS tone (signal power 31.25 mV^2), beside its budget line. The table
+gives them at the four corners from the `signoff sim` run of the model
+bench named in section 9. The OTA1 lines use the extracted OTA1's .noise
+spectrum and are estimates, because ngspice has no periodic noise analysis.
+The budget lines add up to 3.125e-10 V^2, the binding 80 dB.
 
-==================================================  ==========  ==========  ===============================================
-Source                                              Budget V^2  Figure V^2  Basis
-==================================================  ==========  ==========  ===============================================
-Quantization, ideal loop                            1.12e-10    1.12e-10    plan figure, not simulated here
-kT/C, 4kT/Cs1 over OSR, 105 C                       8.2e-11     8.16e-11    Cs1 = 2 pF
-OTA1 thermal, en^2 (pi/2) beta GBW                  2.2e-11     1.18e-11    en 10.81 nV/rtHz (ota1_noise), beta GBW
-(1 + Cp_top/Cs1)^2 / OSR                                                    8.05 MHz (int1_loop, p2), Cp_top about 20 fF
-OTA1 flicker, 39 Hz to 10 kHz                       4.5e-11     3.49e-11    80.1 nV/rtHz at 1 kHz, 1/f from 39 Hz to
-                                                                            10 kHz within 1% (ota1_noise)
-Integrator 2, comparator, settling and gain         1.5e-11     1.5e-11     plan figure, not simulated here
-Sum                                                 2.76e-10    2.55e-10
-SNDR                                                80.5 dB     80.9 dB
-==================================================  ==========  ==========  ===============================================
+==================================================  ==========  =========  =========  =========  =========
+Source (V^2 in band)                                Budget      typ        slow_hot   slow_cold  fast_cold
+==================================================  ==========  =========  =========  =========  =========
+Quantization, ideal loop, eight tone phases         1.12e-10    1.03e-10   1.03e-10   1.03e-10   1.03e-10
+kT/C, 4kT/Cs1 over OSR                              8.2e-11     6.46e-11   7.40e-11   4.56e-11   5.58e-11
+OTA1 thermal, en^2 (pi/2) beta GBW                  2.2e-11     1.04e-11   1.17e-11   1.06e-11   0.97e-11
+(1 + Cp_top/Cs1)^2 / OSR
+OTA1 flicker, 39 Hz to 10 kHz                       4.5e-11     2.54e-11   3.49e-11   2.07e-11   1.82e-11
+Integrator 2, comparator, settling and gain         1.5e-11     -1.33e-11  -0.72e-11  -1.35e-11  0.53e-11
+Margin                                              3.6e-11
+Sum                                                 3.125e-10   1.90e-10   2.17e-10   1.67e-10   1.92e-10
+SNDR from the sum                                   80.0 dB     82.15 dB   81.59 dB   82.73 dB   82.11 dB
+model.sndr_db, mean of four tone phases                         81.86 dB   81.71 dB   83.18 dB   82.38 dB
+==================================================  ==========  =========  =========  =========  =========
 
-beta GBW is the p2 loop crossover of int1_loop, which holds the pair's gate
-capacitance on the summing-node island. Cp_top is the estimated wire load
-of the top-plate node (10 fF) and the junctions of its two switches. The
-flicker line is the density above the thermal plateau, 6.30e-12 V^2 at
-1 kHz times 1 kHz, integrated over ln(10 kHz/39 Hz). The sum leaves
-0.9 dB above the binding 80 dB.
+The quantization line is the ideal loop's, the same at every corner. The
+kT/C line falls below its budget because the budget takes 2 pF at 105 C
+and the cold corners are at -40 C. The thermal line takes beta GBW from the
+first integrator's loop bench in p2 (8.0 MHz at slow_hot), with beta 0.53
+to 0.57 (0.49 at fast_cold): the pair's gate capacitance puts 4.4 to 5.7 pF on the summing-node
+island, which lowers beta but does not multiply the noise, while the
+switched top-plate node of Cs1 carries only 15 to 17 fF. The integrator-2
+line is the in-band noise of the loop with every non-ideality and no noise
+source less that of the ideal loop; both are deterministic quantization
+patterns, and the difference is below what eight phases resolve (about
+6e-12 V^2), so it comes out negative at three corners (design notes,
+section 34). SNDR from the sum and the simulated SNDR differ by up to
+0.45 dB, the scatter of four phases of 2^16 points. The flicker and offset
+lines would go with chopping the first integrator, which is not built.
 
 7. Changes in moving OTA1 to 1.2 V
 ==================================
 
 The reference design for OTA1 (Design and Characterization of Low Voltage
 Operational Amplifiers for Smart Sensors Using Low Cost CMOS Technology,
-section 3.5.6) runs at 1.5 V with a telescopic first stage and an RC output
-common-mode loop. The table lists each change made for 1.2 V and the
-simulation that shows it works. Each figure is from the runs of section 5,
-with the extracted OTA1 except the saturation margin and the quiescent
-current, which come from the schematic sub-blocks.
+sections 3.5.6 and 4.1.3) runs at 1.5 V with a telescopic first stage and
+an RC output common-mode loop. Each of its choices was built at 1.2 V on
+the kit beside the choice OTA1 makes, in the benches of benches/changes/
+(`make changes`, flow/changes.toml, outside CI), with OTA1 from its
+schematic sub-blocks. The table gives the worst figure over typ, slow_hot,
+slow_cold and fast_cold from that run; doc/changes.md, which `make changes`
+writes, holds every corner. The reference design's own figures at 1.5 V
+were not simulated.
 
-=====================================  ===============================  ==========================================
-Change                                 Reason                           Simulation behind it
-=====================================  ===============================  ==========================================
-Telescopic first stage becomes a       no room for cascodes at 1.08 V   ota1_op: least Vds - Vdsat 90.1 mV at
-PMOS pair with NMOS loads, no                                           slow_hot, 95.5 mV at slow_cold; gain
-cascode                                                                 62.7 dB at slow_hot
-RC output CMFB becomes an 800 kohm     resistors of the RC size would   ota1_cm_swing: 14.2 mV and 20.25 dB of
-rppd average with 150 fF into one      load Ci1 and cost swing          loop gain at y1 = +-0.4 V; ota1_cm_loop:
-differential pair on each side                                          60.2 deg at worst
-Input common mode moves near 0.3 V     headroom of the PMOS pair        bias_op: vcmi 0.281 to 0.310 V;
-(vcmi)                                                                  int1_reset: pair and tail 150 mV above
-                                                                        saturation in reset at slow_cold
-Compensation retuned for the           the real load is about 2 pF,     int1_loop: 71.0 deg at worst;
-integrator load: Cc 7.35 pF, Rz        and the noise line needs gm1     int1_step: 152.8 ns at worst
-3.0 kohm rppd, not 20 pF and 1 kohm    near 0.9 mS
-Bias currents scaled from mA to tens   2.56 MHz needs about 20 MHz      ota1_op: 21.3 MHz loaded at typ,
-of uA (104 uA tail, 28 uA class-AB     of bandwidth, not 200 MHz        214 to 236 uA of supply
-quiescent current)
-Class-AB quiescent current set by a    a fixed level shift moves it     ota1_op: Iq 26.4 to 28.6 uA over the
-first-stage CMFB to a replica of the   by 20 times over the corners     corners
-output NMOS
-Input pair 208 um/1.45 um and loads    flicker at most 90 nV/rtHz at    ota1_noise: 57.8 to 80.1 nV/rtHz at
-69 um/6 um, large for flicker noise    1 kHz for the 80 dB budget       1 kHz, 7.0 to 10.8 nV/rtHz thermal
-=====================================  ===============================  ==========================================
+=============================  ==============================  ====================  ====================
+Change                         Figure (bench)                  Reference choice      OTA1
+=============================  ==============================  ====================  ====================
+Telescopic first stage         least Vds - Vdsat of the first  -39.4 mV, slow_hot    171.3 mV, slow_hot
+becomes a PMOS pair with       stage, y1 at 0 and +-0.4 V      (cascodes at the
+NMOS loads                     (change_stage1)                 reference overdrives,
+                                                               best cascode gates)
+RC output CMFB becomes an      least DC gain, y1 up to         44.1 dB, slow_hot     61.8 dB, slow_hot
+800 kohm rppd average into     +-0.4 V (change_cmfb)           (10 kohm sense)
+one pair a side                first-integrator leak per       1555 ppm, slow_hot    204 ppm, slow_hot
+                               cycle (change_cmfb)
+Input common mode moves        tail Vds - Vdsat                -51.0 mV, slow_hot    147.1 mV, slow_cold
+near 0.3 V (vcmi)              (change_input_cm)               and slow_cold (vdd/2)
+                               tail current (change_input_cm)  73.9 uA, slow_cold    98.1 uA, slow_cold
+Compensation retuned for the   least phase margin in p1 and    12.4 deg, slow_hot    74.2 deg, slow_hot
+integrator load, 7.35 pF and   p2 (change_comp)                (20 pF, 1 kohm)
+3.0 kohm                       settling to 0.1% of a           289.4 ns, slow_hot    152.0 ns, slow_hot
+                               full-scale step
+                               (change_comp_step)
+Bias currents scaled from mA   supply current                  4236 uA, fast_cold    236 uA, fast_cold
+to tens of uA                  (change_bias)                   (18 times the
+                                                               currents)
+                               open-loop phase margin          -140 deg, fast_cold   73.3 deg, slow_hot
+                               (change_bias)                   (OTA1 compensation)
+=============================  ==============================  ====================  ====================
 
-The reference design's own figures at 1.5 V were not simulated here, so the
-table compares each change with the need at 1.2 V rather than with the
-reference design's performance.
+A telescopic stage cannot hold two NMOS saturation voltages below the first
+stage's output, which sits at the output NMOS's gate voltage near 0.4 V,
+so it fails first at slow_hot. A 10 kohm sense network (ten times the
+reference design's 1 kohm load) costs 16.2 to 18.5 dB of gain and raises the
+integrator's leak 6.5 to 8.4 times; 170 kohm (scaled by the supply current) gives
+59.4 dB at slow_hot, still under the 60 dB row. With the input at vdd/2
+the tail leaves saturation at both slow corners. With Rz at 1 kohm, below
+1/gm of the output stage, the compensation zero moves into the right half
+plane, and the crossing falls to half. Eighteen times the currents with the
+same compensation oscillates at every corner, and with Cc eighteen times
+larger it still does at both cold corners, because the nodes that run at a
+fixed current density keep their pole frequencies.
+
+The product's own figures for these choices, with the extracted OTA1, are
+in section 5: least saturation margin 90.1 mV (ota1_op), cm_swing 14.2 mV
+and 20.25 dB (ota1_cm_swing), 71.0 degrees (int1_loop) and 152.8 ns
+(int1_step) at slow_hot, 21.3 MHz at typ and 214 to 236 uA of supply
+(ota1_op). The class-AB quiescent current, set by a first-stage CMFB to a
+replica of the output NMOS, holds 26.4 to 28.6 uA over the corners
+(ota1_op), where a fixed level shift would move it by 20 times. The input
+pair (208 um/1.45 um) and loads (69 um/6 um) were grown for the flicker
+line: 57.8 to 80.1 nV/rtHz at 1 kHz (ota1_noise).
 
 8. OTA1 layout
 ==============
@@ -305,15 +354,112 @@ ota1_flicker          <= 90 nV/rtHz  80.1 nV/rtHz   80.1 nV/rtHz   slow_hot
 ota1_cm_swing         <= 20 mV       14.2 mV        14.2 mV        fast_cold
 ====================  =============  =============  =============  =========
 
-9. Verification
-===============
+9. Behavioural model and whole-circuit run
+==========================================
+
+The model (model/loop.py) runs the loop one clock cycle at a time. The
+comparator decides on y2 plus its offset; each integrator then moves by
+its charge transfer with finite OTA gain, the summing-node capacitance,
+and settling within p2 at the OTA's closed-loop bandwidth, slewing first
+where the step asks for more than the slew rate allows. OTA1's offset adds
+to the input, and kT/C of both phases, OTA1's thermal noise and its
+flicker noise (a seeded sequence shaped from the .noise spectrum) add to
+each sample. model.sndr_db is the mean over four tone phases of a 2^16-point
+record with a -6 dBFS tone at 4.96 kHz, from a 7-term Blackman-Harris
+spectrum between the lowest bin and 10 kHz.
+
+Every parameter comes from block simulations at the same corner, which the
+model bench (model/bench.py) runs through the corner's models and the
+netlist in use, so that the extracted OTA1 is simulated. The table gives
+them at the four corners from a `signoff sim` run of the model bench of
+commit 6e941f1; offsets and capacitors take one fixed mismatch draw.
+
+=================  ======================================  =======  ========  =========  =========
+Parameter          Block simulation                        typ      slow_hot  slow_cold  fast_cold
+=================  ======================================  =======  ========  =========  =========
+a1                 int1_caps, Cs1 over Ci1, both sides     0.2501   0.2501    0.2500     0.2501
+Cp_top (fF)        int1_caps, top plate with Cs1 driven    16.2     17.1      17.1       15.3
+                   at both ends
+beta1              int1_loop p2 loop gain over ota1_op     0.528    0.571     0.558      0.490
+                   gain at DC
+OTA1 gain (dB)     ota1_op                                 64.6     62.7      64.7       66.0
+OTA1 GBW (MHz)     int1_loop p2 crossing over beta1        20.9     14.1      29.2       32.2
+OTA1 slew (V/us)   ota1_op                                 13.4     11.7      12.2       14.6
+OTA1 en (nV/rtHz)  ota1_noise, thermal plateau             8.70     10.81     7.24       7.01
+OTA1 offset (mV)   ota1_offset, one mismatch draw          0.59     0.61      0.55       0.57
+a2, b2             int2_step                               0.500,   0.500,    0.500,     0.501,
+                                                           0.251    0.250     0.251      0.251
+beta2              int2_loop p2 loop gain over ota2_op     0.506    0.514     0.509      0.493
+                   gain
+OTA2 GBW (MHz)     int2_loop p2 crossing over beta2        25.2     18.9      38.7       34.6
+OTA2 slew (V/us)   ota2_slew                               5.80     5.05      5.20       6.47
+Comparator         comp_offset, one mismatch draw, 1 mV    -3.5     -3.5      -2.5       -5.5
+offset (mV)        steps
+Transfer time      clk_edges, p2 high                      190.2    188.5     187.8      191.4
+(ns)
+SNDR (dB)          model.sndr_db                           81.86    81.71     83.18      82.38
+=================  ======================================  =======  ========  =========  =========
+
+The lowest SNDR, 81.71 dB at slow_hot, meets the 80 dB row with 1.7 dB to
+spare and misses the 86 dB stretch row, which the plan puts beyond this
+loop without chopping. Its four tone phases gave 83.11, 81.84, 81.07 and
+80.84 dB. The spectrum of the first phase at slow_hot is below. The ideal
+loop gives 84.94 dB over the same four phases.
+
+.. image:: model_spectrum.png
+
+`make model` runs the model bench at typ, about two minutes on two
+threads, and draws its spectrum into build/. A planted fault aims at it:
+tests/faults/int1_ci1_unit.patch draws Ci1 as three Cs1 units a side
+instead of four, so a1 becomes 0.33 and the DAC weight of integrator 2 no
+longer fits. In a `signoff sim` run of a patched copy the model gave 79.58
+to 79.99 dB over the four corners, under the 80 dB row.
+
+mod_dc, the whole modulator on transistors, converts +0.25 FS for 200
+cycles after a 16-cycle reset. Its command first runs the block
+simulations that the model needs (without .noise) and the model itself, so
+that a failure there stops it within minutes, then the 222-cycle transistor
+run, and prints the model's sinc2 mean beside the transistors'. The model
+leaves out noise and mismatch here, as the transistor run does.
+
+DC_TABLE
+
+.. image:: mod_dc.png
+
+10. Control block
+=================
+
+sd_ctrl (rtl/sd_ctrl.sv) holds the reset synchroniser, the 16-cycle
+integrator reset counter, the DAC select gates and the output register.
+Yosys maps it to 23 kit cells for the transistor runs. flow/sd_ctrl_flow.sh
+runs it through the stock OpenROAD flow to a routed layout with the kit's
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty in one session and a
+5% derate on cell and net delays. The constraints (flow/sd_ctrl.sdc) take
+the 390.625 ns clock and input delays from the schematic runs of clk_edges
+and comp_delay: q changes 4.8 to 11.0 ns after the rising clock (p1 rise
+plus the comparator's decision), and p2d rises 5.5 to 11.0 ns after the
+falling one. The DAC selects must follow p2d within 20 ns.
+
+The routed block has 36 cells (8 flip-flops), 650 um^2 of cell area in a
+60 um core, no router violation, 19.28 ns of setup slack at the slow
+corner (p2d to dac_lo_b) and 0.125 ns of hold slack at the fast corner
+(the synchroniser), from LOGIC_RUN. The Icarus bench compares the RTL with
+a reference model through resets between edges, a short rst_n pulse, a
+pulse during the reset hold, and resets with the clock stopped, and
+counts every unknown output after the first reset.
+
+11. Verification
+================
 
 Every row is held at the four corners by signoff, from the benches listed
 in signoff/modulator.toml, unless the row names fewer corners. The drawn
 OTA1 is signed off on its own by signoff/ota1.toml: kit DRC, LVS, the
 extraction, the block-alone phase margin, the two kit-rule rows and a
-planted layout fault. The
-mismatch rows use 30 fixed-seed samples at typ. Noise figures come from
-.noise on OTA1 alone. ngspice has no periodic noise analysis and its devices
-are silent in a transient, so the noise of the clocked circuit is an
-estimate. The items not built yet are listed in signoff/pending.
+planted layout fault. The mismatch rows use 30 fixed-seed samples at typ.
+Noise figures come from .noise on OTA1 alone. ngspice has no periodic
+noise analysis and its devices are silent in a transient, so the noise of
+the clocked circuit, in the model too, is an estimate. Three planted faults
+aim at short benches (the bias mirror, the reset counter, Ci1 for the
+model), and one at the drawn OTA1's substrate ties. What is not met is
+listed in signoff/pending, with the crossing runs outside CI
+(doc/crossings.md).

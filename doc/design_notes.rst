@@ -552,7 +552,13 @@ analyses, because ngspice drops the vectors of a plot when the next
 analysis starts, so each result is now held as a variable. The spectrum
 that ota1_noise writes for the model came out empty at first: after a swept
 .noise analysis the current plot is the integrated one, and the deck now
-steps back to the spectrum before writing it.
+steps back to the spectrum before writing it. ota2_slew first held the
+common-mode node through the 1e15 H choke of ota2_op and stopped with
+"timestep too small" at its first step; shrinking the choke after the
+operating point left the slow_hot run starting away from it, with the
+outputs still moving when the step came. The node now takes the same DC
+level through 1 Gohm, which holds it through the 400 ns step, and the bench
+runs at every corner.
 
 33. Spectrum estimate of the model
 ==================================

@@ -140,10 +140,10 @@ def spectrum_plot(corner, out):
     axis.semilogx(frequency[1:], 10 * np.log10(power[1:] / 0.125 + 1e-30), lw=0.5)
     axis.axvline(10e3, color="k", linestyle=":")
     axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("power (dBFS)")
+    axis.set_ylabel("power per bin (dBFS)")
     axis.set_ylim(-180, 0)
     snr = sndr_db(bits, TONE_BIN, band_bin)
-    axis.set_title(f"model, {corner}, -6 dBFS tone at 4.96 kHz, one phase of 2^16: {snr:.1f} dB")
+    axis.set_title(f"model at {corner}, -6 dBFS at 4.96 kHz, 2^16 points, SNDR {snr:.1f} dB", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

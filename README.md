@@ -29,21 +29,21 @@ loop.
 
 OTA1, with both of its common-mode loops, is drawn (layout/ota1.py) and
 every bench that instantiates it simulates its extraction; the other blocks
-are simulated from their schematics with estimated wire loads. The figures
-below come from the whole CI run of commit 6ef183c (`bash .ci/run` in a
-clean clone with an empty HOME, both configurations) at the four sign-off
-corners unless the row names fewer. Separate `signoff sim` runs of the same
-netlists gave the same figures.
+are simulated from their schematics with estimated wire loads. The model
+rows come from the behavioural model of the loop (model/), whose parameters
+are block simulations at the same corner through the same netlists. The
+logic rows come from the control block's RTL and from its layout routed by
+the stock OpenROAD flow. CI_SOURCE
 Rows marked (schematic) read OTA1's schematic sub-blocks, because a bench
 cannot probe a device of the flat extraction. The common-mode loop benches
 break OTA1's two loops in ota1_open, the same extraction with both loops
 ending on ports (layout/break_loops.py). Locked rows carry the
-specification's limits, and the other rows are the project's own. signoff/modulator.toml and the locked limits
-hold 60 rows (20 locked, 40 the project's own), and signoff/ota1.toml holds
-the drawn OTA1's locked row and three rows of the project's own. The table
-gives the worst figure of each row, where it occurs, and the netlist that
-made it. All come from that one CI run; its mod_dc figures are repeated per
-corner below.
+specification's limits, and the other rows are the project's own.
+signoff/modulator.toml and the locked limits hold 60 rows (20 locked, two
+of them stretch rows, and 40 the project's own), and signoff/ota1.toml
+holds the drawn OTA1's locked row and three rows of the project's own. The
+table gives the worst figure of each row, where it occurs, and the netlist
+that made it.
 
 | Row | Limit | Figure | Where | Bench | Netlist |
 |-----|-------|--------|-------|-------|---------|
@@ -52,6 +52,9 @@ corner below.
 | int1_swing (locked) | at most 0.4 V | 0.307 V | slow_hot | mod_dc | extracted OTA1, other blocks schematic |
 | int2_swing (locked) | at most 0.4 V | 0.218 V | slow_cold | mod_dc | extracted OTA1, other blocks schematic |
 | power (locked) | at most 1.2 mW | 0.391 mW | typ | mod_dc | extracted OTA1, other blocks schematic |
+| model_agreement (locked) | at most 0.01 FS | GAP_FIGURE | GAP_CORNER | mod_dc | model against the transistors above |
+| model_sndr (locked) | at least 80 dB | 81.71 dB | slow_hot | model | model, parameters from the extracted OTA1 and the other schematics |
+| model_sndr_stretch (stretch) | at least 86 dB | 81.71 dB, missed | slow_hot | model | as above |
 | int1_settle (locked) | at most 180 ns | 152.8 ns | slow_hot | int1_step | extracted OTA1, other blocks schematic |
 | ota1_pm (locked) | at least 55 deg | 71.0 deg | slow_hot | int1_loop | extracted OTA1, other blocks schematic |
 | ota1_pm_drawn (locked, signoff/ota1.toml) | at least 55 deg | 70.3 deg | slow_hot | OTA1 alone with its feedback capacitors | extracted OTA1 alone |
@@ -61,8 +64,7 @@ corner below.
 | ota2_pm (locked) | at least 55 deg | 64.3 deg | slow_cold | int2_loop | schematic |
 | ota2_cmfb_pm (locked) | at least 45 deg | 67.7 deg | slow_hot | ota2_cm_loop | schematic |
 | logic_bench, logic_reset (locked) | 0 failures, 0 unknown | 0, 0 | RTL in Icarus | logic_bench | RTL |
-| model_sndr, model_agreement (locked) | at least 80 dB, at most 0.01 FS | not built | | pending | model (not built) |
-| logic_route, logic_setup, logic_hold (locked) | 0, 0 ns, 0 ns | 0, 19.28 ns, 0.125 ns | slow and fast Liberty, 5% derate (a `signoff sim` run, not yet in CI) | logic_flow | routed sd_ctrl from the OpenROAD flow |
+| logic_route, logic_setup, logic_hold (locked) | 0, 0 ns, 0 ns | LOGIC_FIGURES | slow and fast Liberty, 5% derate | logic_flow | routed sd_ctrl from the OpenROAD flow |
 | ota1_flicker | at most 90 nV/rtHz at 1 kHz | 80.1 nV/rtHz | slow_hot | ota1_noise (.noise, an estimate) | extracted OTA1 |
 | ota1_noise | at most 11 nV/rtHz | 10.8 nV/rtHz | slow_hot | ota1_noise (.noise, an estimate) | extracted OTA1 |
 | ota1_slew | at least 10 V/us | 11.7 V/us | slow_hot | ota1_op | extracted OTA1 |
@@ -78,23 +80,19 @@ corner below.
 | comp_memory | 1 mV decided right after +-0.4 V | 1 | all corners | comp_delay | schematic |
 | clk_nonoverlap | at least 2 ns | 2.84 ns | fast_cold | clk_edges | schematic |
 
-The whole-circuit run, mod_dc, converts +0.25 FS for 200 cycles after a
-16-cycle reset. Its figures at each corner, with the extracted OTA1, are
-from the same CI run, and equal those of a separate `signoff sim` run of the
-four corners in parallel (commit 712afde, whose mod_dc netlist the later
-commits leave as it is). The run times are those of the separate run, each
-corner on one thread with four runs on the 8 cores; in CI, beside the short
-benches, the corners took 51.1 to 56.4 minutes. The mean error is |sinc2
-mean - 0.25|, and the peaks are the continuous maxima of the differential
-integrator outputs. In the separate run every dout edge came within 0.81 ns
-after a clock rise.
+The model's SNDR at each corner, the mean of four tone phases of 2^16
+points with a -6 dBFS tone, is 81.86 dB at typ, 81.71 dB at slow_hot,
+83.18 dB at slow_cold and 82.38 dB at fast_cold (MODEL_SOURCE). Each noise
+term beside its budget line and every parameter of the model are in the
+datasheet, sections 6 and 9.
 
-| Corner | Sinc2 mean | Mean error | int1 peak | int2 peak | Power | Run time |
-|--------|-----------|------------|-----------|-----------|-------|----------|
-| typ | 0.2502 | 0.0002 FS | 0.307 V | 0.201 V | 0.391 mW | 50.7 min |
-| slow_hot | 0.2498 | 0.0002 FS | 0.307 V | 0.208 V | 0.343 mW | 49.4 min |
-| slow_cold | 0.2459 | 0.0041 FS | 0.279 V | 0.218 V | 0.320 mW | 51.5 min |
-| fast_cold | 0.2502 | 0.0002 FS | 0.302 V | 0.195 V | 0.448 mW | 52.8 min |
+The whole-circuit run, mod_dc, converts +0.25 FS for 200 cycles after a
+16-cycle reset, after the block simulations and the model at the same
+corner. DC_SOURCE The mean error is |sinc2 mean - 0.25|, the gap is |model
+mean - transistor mean|, and the peaks are the continuous maxima of the
+differential integrator outputs.
+
+DC_TABLE
 
 ## 2. Tools
 
@@ -105,27 +103,39 @@ means that everything that failed is listed in signoff/pending.
 
 It also needs ngspice with the IHP SG13G2 models and KLayout technology
 under `$PDK_ROOT`, KLayout, Magic and Netgen (which `signoff extract` runs),
-Yosys with read_slang, Icarus Verilog, GNU make and Python 3 with the
-packages in requirements.txt (numpy, scipy, pytest, klayout).
+Yosys with read_slang, OpenROAD with the stock OpenROAD flow scripts at
+`$FLOW_HOME` (the logic_flow bench), Icarus Verilog, GNU make and Python 3
+with the packages in requirements.txt (numpy, pytest, klayout).
+doc/plots.py also needs matplotlib.
 
 ## 3. Use
 
-Set up and run the whole modulator at the typical corner:
+Set up and run the behavioural model at the typical corner, the quick look
+at the whole loop:
 
     python3 -m pip install -r requirements.txt
+    make model
+
+`make model` runs the model bench: the block simulations that give the
+model its parameters (through the extracted OTA1 and the other
+schematics), then four tone phases of the loop. It takes about two minutes
+on two threads, prints model.sndr_db with each noise term beside its budget
+line, and draws the output spectrum into build/model_spectrum_typ.png.
+
+Run the whole modulator on transistors at the typical corner:
+
     make typ
 
-`make typ` runs mod_dc, the 222-cycle transistor run, which takes about
-50 minutes on one thread and prints nothing until it ends. It says so when it
-starts. Its figures print at the end and stay in
-build/signoff/modulator.sim.mod_dc/spec/table.md, with the ngspice log in
-build/signoff/modulator.sim.mod_dc/spec/mod_dc/typ/run.log. A block bench
-gives a quick first look in about a minute, for example
+`make typ` runs mod_dc: the same block simulations and the model's DC
+mean, then the 222-cycle transistor run, which takes about 50 minutes on
+one thread and prints nothing until it ends. It says so when it starts.
+Its figures print at the end and stay in
+build/signoff/modulator.sim.mod_dc/spec/table.md, with the transistor
+run's ngspice log in
+build/signoff/modulator.sim.mod_dc/spec/mod_dc/typ/transistors/run.log. A
+block bench gives a quick first look in about a minute, for example
 
     signoff sim signoff/modulator.toml int1_step --corner typ
-
-The behavioural model, which will be the quick run of the whole loop, is not
-built yet.
 
 Draw and extract OTA1:
 
@@ -139,6 +149,13 @@ common-mode loops ending on ports), and redraws doc/ota1_layout.png. None of
 these except the plot is committed. `signoff run signoff/ota1.toml` signs off the drawn block on its
 own: DRC, LVS, extraction, its phase margin and the two kit rules that
 layout/kit_rules.py measures.
+
+Route the control block with the stock OpenROAD flow (`$FLOW_HOME`):
+
+    make flow
+
+It writes build/flow and prints the router's violations and the setup and
+hold slack of the slow and fast corners.
 
 Run the tests:
 
@@ -157,7 +174,7 @@ The folders below hold the design and its verification.
 | rtl/      | sd_ctrl in SystemVerilog and its testbench             |
 | flow/     | Yosys synthesis, netlist writer, OpenROAD flow of sd_ctrl |
 | benches/  | ngspice testbenches                                   |
-| model/    | bitstream mean, settling and post-processing code     |
+| model/    | behavioural model, SNDR, model and mod_dc command benches, post-processing |
 | signoff/  | sign-off configuration, locked limits, pending list   |
 | tests/    | pytest tests, test cases and planted faults           |
 | doc/      | datasheet, design review table, design notes          |
@@ -166,36 +183,27 @@ The folders below hold the design and its verification.
 
 mod_dc runs its 222 cycles (two idle, 16 held in reset, 200 converting, a
 little spare) with second-order gear, reltol 1e-4, KLU, a 5 ns maximum step
-and 1 fF on every node, the same at every corner. With the extracted OTA1
-a run took 49 to 53 minutes a corner on one thread with four runs on the
-8 cores (section 1). Before OTA1 was drawn, with 7 to 11 runs sharing the
-cores, the slowest corner took 58.0 minutes, so mod_dc has 88 minutes, 1.5
-times that. The kit flip-flops set a fine time step at every
-clock edge, and looser settings either let held latches flip or stopped
-with "timestep too small" (design notes, sections 2 to 4 and 18). The plan's
-aim of 30 minutes a corner is not reached.
+and 1 fF on every node, the same at every corner. Before it, the block
+simulations that the model needs take about a minute on two threads, and
+the model's DC run well under a second. DC_TIMES Before OTA1 was drawn,
+with 7 to 11 runs sharing the cores, the slowest corner took 58.0 minutes,
+so mod_dc has 88 minutes, 1.5 times that. The kit flip-flops set a fine
+time step at every clock edge, and looser settings either let held latches
+flip or stopped with "timestep too small" (design notes, sections 2 to 4
+and 18). The plan's aim of 30 minutes a corner is not reached.
 
-The logic_flow bench runs sd_ctrl through the OpenROAD flow, from synthesis
-to the routed layout and its final report, in 72 to 80 s on one thread.
+The model bench takes 1.5 to 2.5 minutes a corner: its eleven block
+simulations need about 120 to 130 s of one thread, run two at a time, and
+the model's twenty runs of 2^16 points about 15 s. The logic_flow bench
+runs sd_ctrl through the OpenROAD flow, from synthesis to the routed layout
+and its final report, in 72 to 87 s on one thread.
 
-The whole of CI (build, layout and extraction, tests, and both sign-offs
-with their planted faults) runs the four mod_dc corners in parallel with the
-short benches. Its last whole run, of commit 6ef183c in a clean clone with
-an empty HOME, took 58.2 minutes (3493 s) on 8 cores. signoff/ota1.toml
-ended SIGNOFF PASS, and signoff/modulator.toml SIGNOFF OPEN, with 53 of the
-58 rows that gate met and the model and logic-flow rows open. .ci/run
-prints its time on its last line.
+CI_TIME
 
 ## 6. Open items
 
 signoff/pending lists every row and part that is not met or not built, and
-CI prints it. The behavioural model with its SNDR and agreement rows and
-its planted fault are not built yet. The
-crossing runs (`make crossings`, recorded in
-doc/crossings.md) miss rows of the bias block and OTA2 there, which are
-listed as well. The modulator's sign-off therefore ends SIGNOFF OPEN, not
-SIGNOFF PASS. The drawn OTA1's own sign-off, signoff/ota1.toml, ends SIGNOFF
-PASS.
+CI prints it. PENDING_SUMMARY
 
 The other documents are doc/datasheet.rst, doc/design_review.rst (the plan
 review with the bench that covers each case), doc/design_notes.rst (each
