@@ -118,7 +118,7 @@ mod_mean (locked)                     <= 0.03 FS       0.0041 FS     slow_cold  
 int1_swing (locked)                   <= 0.4 V         0.307 V       slow_hot      mod_dc          extracted
 int2_swing (locked)                   <= 0.4 V         0.218 V       slow_cold     mod_dc          extracted
 power (locked)                        <= 1.2 mW        0.391 mW      typ           mod_dc          extracted
-model_agreement (locked)              <= 0.01 FS       MODEL_GAP     MODEL_GAP_CO  RNER    mod_dc  model and extracted
+model_agreement (locked)              <= 0.01 FS       0.0043 FS     slow_cold     mod_dc          model, extracted
 model_sndr (locked)                   >= 80 dB         81.71 dB      slow_hot      model           model
 model_sndr_stretch (stretch, missed)  >= 86 dB         81.71 dB      slow_hot      model           model
 int1_settle (locked)                  <= 180 ns        152.8 ns      slow_hot      int1_step       extracted
@@ -130,8 +130,8 @@ ota2_cmfb_pm (locked)                 >= 45 deg        67.7 deg      slow_hot   
 logic_bench (locked)                  0 failures       0             RTL           logic_bench     RTL
 logic_reset (locked)                  0 unknown        0             RTL           logic_bench     RTL
 logic_route (locked)                  0 violations     0             routed        logic_flow      routed
-logic_setup (locked)                  >= 0 ns          19.28 ns      slow Lib.     logic_flow      routed
-logic_hold (locked)                   >= 0 ns          0.125 ns      fast Lib.     logic_flow      routed
+logic_setup (locked)                  >= 0 ns          19.28 ns      slow Liberty  logic_flow      routed
+logic_hold (locked)                   >= 0 ns          0.125 ns      fast Liberty  logic_flow      routed
 ota1_gbw                              18 to 22 MHz     21.3 MHz      typ           ota1_op         extracted
 ota1_gain                             >= 60 dB         62.7 dB       slow_hot      ota1_op         extracted
 ota1_slew                             >= 10 V/us       11.7 V/us     slow_hot      ota1_op         extracted
@@ -152,7 +152,12 @@ comp_memory                           decided right    1             all        
 clk_nonoverlap                        >= 2 ns          2.84 ns       fast_cold     clk_edges       schematic
 ====================================  ===============  ============  ============  ==============  ===================
 
-RUN_SENTENCE
+The block rows come from the whole CI run of commit 6ef183c, whose
+netlists and benches the later commits leave as they were. The model rows
+come from a `signoff sim` run of the model bench of commit 6e941f1, the
+mod_dc rows from `signoff sim` runs of commits ca5952c and 1df85b0 (the
+same transistor figures as that CI run), and the logic_flow rows from a `signoff sim` run
+of commit f796384.
 
 The offset row is \|mean\| + 3 sigma of 30 fixed-seed samples at typ,
 which also meets the 3 mV stretch row; a `signoff sim` run of the same 30
@@ -422,7 +427,25 @@ that a failure there stops it within minutes, then the 222-cycle transistor
 run, and prints the model's sinc2 mean beside the transistors'. The model
 leaves out noise and mismatch here, as the transistor run does.
 
-DC_TABLE
+The table gives the run at each corner from the `signoff sim` runs of
+commits ca5952c and 1df85b0, before the OTA2 slew deck joined the block
+simulations. The mean error is \|sinc2 mean - 0.25\|, the gap is
+\|model mean - transistor mean\|, and the peaks are the continuous maxima
+of the differential integrator outputs.
+
+=========  ==========  ==========  ==========  =========  =========  =========  ========
+Corner     Sinc2 mean  Mean error  Model mean  Gap        int1 peak  int2 peak  Power
+=========  ==========  ==========  ==========  =========  =========  =========  ========
+typ        0.2502      0.0002 FS   0.2502      0.0000 FS  0.307 V    0.201 V    0.391 mW
+slow_hot   0.2498      0.0002 FS   0.2502      0.0004 FS  0.307 V    0.208 V    0.343 mW
+slow_cold  0.2459      0.0041 FS   0.2502      0.0043 FS  0.279 V    0.218 V    0.320 mW
+fast_cold  0.2502      0.0002 FS   0.2502      0.0000 FS  0.302 V    0.195 V    0.448 mW
+=========  ==========  ==========  ==========  =========  =========  =========  ========
+
+Without noise and mismatch, and with the same DC input, the model's loop
+makes the same 200 decisions as the transistors at typ and fast_cold. At
+slow_cold the transistors' mean is 0.0041 FS low, the largest gap, still
+less than half of the 0.01 FS row.
 
 .. image:: mod_dc.png
 
@@ -443,7 +466,7 @@ falling one. The DAC selects must follow p2d within 20 ns.
 The routed block has 36 cells (8 flip-flops), 650 um^2 of cell area in a
 60 um core, no router violation, 19.28 ns of setup slack at the slow
 corner (p2d to dac_lo_b) and 0.125 ns of hold slack at the fast corner
-(the synchroniser), from LOGIC_RUN. The Icarus bench compares the RTL with
+(the synchroniser), from a `signoff sim` run of commit f796384. The Icarus bench compares the RTL with
 a reference model through resets between edges, a short rst_n pulse, a
 pulse during the reset hold, and resets with the clock stopped, and
 counts every unknown output after the first reset.
