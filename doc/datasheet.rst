@@ -152,12 +152,10 @@ comp_memory                           decided right    1             all        
 clk_nonoverlap                        >= 2 ns          2.84 ns       fast_cold     clk_edges       schematic
 ====================================  ===============  ============  ============  ==============  ===================
 
-The block rows come from the whole CI run of commit 6ef183c, whose
-netlists and benches the later commits leave as they were. The model rows
-come from a `signoff sim` run of the model bench of commit 6e941f1, the
-mod_dc rows from `signoff sim` runs of commits ca5952c and 1df85b0 (the
-same transistor figures as that CI run), and the logic_flow rows from a `signoff sim` run
-of commit f796384.
+Every figure comes from the whole CI run of commit 0c5c8bd (both
+configurations, in a clean clone); the separate `signoff sim` runs made
+while building the model, mod_dc and logic_flow benches gave the same
+figures.
 
 The offset row is \|mean\| + 3 sigma of 30 fixed-seed samples at typ,
 which also meets the 3 mV stretch row; a `signoff sim` run of the same 30
@@ -180,8 +178,7 @@ in p2 at the four corners are shown below.
 
 The model bench prints every in-band noise term, referred to the input for
 a -6 dBFS tone (signal power 31.25 mV^2), beside its budget line. The table
-gives them at the four corners from the `signoff sim` run of the model
-bench named in section 9. The OTA1 lines use the extracted OTA1's .noise
+gives them at the four corners from the CI run of commit 0c5c8bd. The OTA1 lines use the extracted OTA1's .noise
 spectrum and are estimates, because ngspice has no periodic noise analysis.
 The budget lines add up to 3.125e-10 V^2, the binding 80 dB.
 
@@ -376,8 +373,7 @@ spectrum between the lowest bin and 10 kHz.
 Every parameter comes from block simulations at the same corner, which the
 model bench (model/bench.py) runs through the corner's models and the
 netlist in use, so that the extracted OTA1 is simulated. The table gives
-them at the four corners from a `signoff sim` run of the model bench of
-commit 6e941f1; offsets and capacitors take one fixed mismatch draw.
+them at the four corners from the CI run of commit 0c5c8bd; offsets and capacitors take one fixed mismatch draw.
 
 =================  ======================================  =======  ========  =========  =========
 Parameter          Block simulation                        typ      slow_hot  slow_cold  fast_cold
@@ -427,9 +423,7 @@ that a failure there stops it within minutes, then the 222-cycle transistor
 run, and prints the model's sinc2 mean beside the transistors'. The model
 leaves out noise and mismatch here, as the transistor run does.
 
-The table gives the run at each corner from the `signoff sim` runs of
-commits ca5952c and 1df85b0, before the OTA2 slew deck joined the block
-simulations. The mean error is \|sinc2 mean - 0.25\|, the gap is
+The table gives the run at each corner from the CI run of commit 0c5c8bd. The mean error is \|sinc2 mean - 0.25\|, the gap is
 \|model mean - transistor mean\|, and the peaks are the continuous maxima
 of the differential integrator outputs.
 
@@ -442,10 +436,10 @@ slow_cold  0.2459      0.0041 FS   0.2502      0.0043 FS  0.279 V    0.218 V    
 fast_cold  0.2502      0.0002 FS   0.2502      0.0000 FS  0.302 V    0.195 V    0.448 mW
 =========  ==========  ==========  ==========  =========  =========  =========  ========
 
-Without noise and mismatch, and with the same DC input, the model's loop
-makes the same 200 decisions as the transistors at typ and fast_cold. At
-slow_cold the transistors' mean is 0.0041 FS low, the largest gap, still
-less than half of the 0.01 FS row.
+Without noise and mismatch, and with the same DC input, the model's sinc2
+mean equals the transistors' at typ and fast_cold to the printed digits.
+At slow_cold the transistors' mean is 0.0041 FS low, the largest gap, less
+than half of the 0.01 FS row.
 
 .. image:: mod_dc.png
 
@@ -466,7 +460,7 @@ falling one. The DAC selects must follow p2d within 20 ns.
 The routed block has 36 cells (8 flip-flops), 650 um^2 of cell area in a
 60 um core, no router violation, 19.28 ns of setup slack at the slow
 corner (p2d to dac_lo_b) and 0.125 ns of hold slack at the fast corner
-(the synchroniser), from a `signoff sim` run of commit f796384. The Icarus bench compares the RTL with
+(the synchroniser), from the CI run of commit 0c5c8bd. The Icarus bench compares the RTL with
 a reference model through resets between edges, a short rst_n pulse, a
 pulse during the reset hold, and resets with the clock stopped, and
 counts every unknown output after the first reset.

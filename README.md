@@ -33,16 +33,11 @@ are simulated from their schematics with estimated wire loads. The model
 rows come from the behavioural model of the loop (model/), whose parameters
 are block simulations at the same corner through the same netlists. The
 logic rows come from the control block's RTL and from its layout routed by
-the stock OpenROAD flow. The block figures come from the whole CI run of
-commit 6ef183c (`bash .ci/run` in a clean clone with an empty HOME, both
-configurations) at the four sign-off corners unless the row names fewer;
-the later commits leave those netlists and benches as they were. The
-model, mod_dc and logic_flow figures come from separate `signoff sim` runs
-of this edition at the four corners (the model bench of commit 6e941f1,
-mod_dc of commits ca5952c and 1df85b0, before the OTA2 slew deck joined
-the block simulations, with the final transistor deck and netlists, and
-logic_flow of commit f796384). The mod_dc transistor figures
-equal those of the CI run of 6ef183c.
+the stock OpenROAD flow. Every figure below comes from the whole CI run of
+commit 0c5c8bd (`bash .ci/run` in a clean clone with an empty HOME, both
+configurations, 68.6 minutes on 8 cores) at the four sign-off corners
+unless the row names fewer. The separate `signoff sim` runs made while
+building the model, mod_dc and logic_flow benches gave the same figures.
 Rows marked (schematic) read OTA1's schematic sub-blocks, because a bench
 cannot probe a device of the flat extraction. The common-mode loop benches
 break OTA1's two loops in ota1_open, the same extraction with both loops
@@ -91,26 +86,25 @@ that made it.
 
 The model's SNDR at each corner, the mean of four tone phases of 2^16
 points with a -6 dBFS tone, is 81.86 dB at typ, 81.71 dB at slow_hot,
-83.18 dB at slow_cold and 82.38 dB at fast_cold (model bench, `signoff sim` of commit 6e941f1). Each noise
+83.18 dB at slow_cold and 82.38 dB at fast_cold (model bench, the same CI run). Each noise
 term beside its budget line and every parameter of the model are in the
 datasheet, sections 6 and 9.
 
 The whole-circuit run, mod_dc, converts +0.25 FS for 200 cycles after a
 16-cycle reset, after the block simulations and the model at the same
-corner. Its figures at each corner come from the `signoff sim` runs of
-commits ca5952c and 1df85b0, run in two batches (typ alone, then the other three
-together) while 5 to 10 other simulations shared the 8 cores, which made
-it slower than before (section 5). The block simulations and the model
-took 1.1 to 2.0 minutes of each run. The mean error is |sinc2 mean - 0.25|, the gap is |model
+corner. Its figures at each corner come from the same CI run, where each
+corner ran on one thread beside the short benches, and the block
+simulations and the model took the first 2.0 to 2.3 minutes of each run.
+The mean error is |sinc2 mean - 0.25|, the gap is |model
 mean - transistor mean|, and the peaks are the continuous maxima of the
 differential integrator outputs.
 
 | Corner | Sinc2 mean | Mean error | Model mean | Gap | int1 peak | int2 peak | Power | Run time |
 |--------|-----------|------------|------------|-----|-----------|-----------|-------|----------|
-| typ | 0.2502 | 0.0002 FS | 0.2502 | 0.0000 FS | 0.307 V | 0.201 V | 0.391 mW | 66.6 min |
-| slow_hot | 0.2498 | 0.0002 FS | 0.2502 | 0.0004 FS | 0.307 V | 0.208 V | 0.343 mW | 61.5 min |
-| slow_cold | 0.2459 | 0.0041 FS | 0.2502 | 0.0043 FS | 0.279 V | 0.218 V | 0.320 mW | 65.3 min |
-| fast_cold | 0.2502 | 0.0002 FS | 0.2502 | 0.0000 FS | 0.302 V | 0.195 V | 0.448 mW | 65.5 min |
+| typ | 0.2502 | 0.0002 FS | 0.2502 | 0.0000 FS | 0.307 V | 0.201 V | 0.391 mW | 61.7 min |
+| slow_hot | 0.2498 | 0.0002 FS | 0.2502 | 0.0004 FS | 0.307 V | 0.208 V | 0.343 mW | 61.0 min |
+| slow_cold | 0.2459 | 0.0041 FS | 0.2502 | 0.0043 FS | 0.279 V | 0.218 V | 0.320 mW | 62.3 min |
+| fast_cold | 0.2502 | 0.0002 FS | 0.2502 | 0.0000 FS | 0.302 V | 0.195 V | 0.448 mW | 63.4 min |
 
 ## 2. Tools
 
@@ -202,17 +196,18 @@ The folders below hold the design and its verification.
 mod_dc runs its 222 cycles (two idle, 16 held in reset, 200 converting, a
 little spare) with second-order gear, reltol 1e-4, KLU, a 5 ns maximum step
 and 1 fF on every node, the same at every corner. Before it, the block
-simulations that the model needs take about a minute on two threads, and
-the model's DC run well under a second. With the extracted OTA1 and four
-runs alone on the 8 cores a corner took 49 to 53 minutes (the run of
-commit 712afde), and 51.1 to 56.4 minutes beside the short benches in CI
-(commit 6ef183c); with 5 to 10 simulations sharing the cores it took 61.5
-to 66.6 minutes (section 1). Before OTA1 was drawn,
-with 7 to 11 runs sharing the cores, the slowest corner took 58.0 minutes,
-so mod_dc has 88 minutes, 1.5 times that. The kit flip-flops set a fine
-time step at every clock edge, and looser settings either let held latches
-flip or stopped with "timestep too small" (design notes, sections 2 to 4
-and 18). The plan's aim of 30 minutes a corner is not reached.
+simulations that the model needs take one to two minutes on two threads,
+and the model's DC run well under a second. In the CI run of commit
+0c5c8bd a corner took 61.0 to 63.4 minutes on one thread beside the short
+benches (section 1). The same transistor run took 49 to 53 minutes with
+four runs alone on the 8 cores (commit 712afde) and 51.1 to 56.4 minutes in
+the CI run of commit 6ef183c, so the machine ran about a tenth slower on
+the day of the last run; in separate runs with 5 to 10 other simulations
+on the cores a corner took up to 66.6 minutes. mod_dc has 100 minutes, 1.5
+times that. The kit flip-flops set a fine time step at every clock edge,
+and looser settings either let held latches flip or stopped with "timestep
+too small" (design notes, sections 2 to 4 and 18). The plan's aim of 30
+minutes a corner is not reached.
 
 The model bench takes 1.5 to 2.5 minutes a corner: its eleven block
 simulations need about 120 to 130 s of one thread, run two at a time, and
@@ -222,20 +217,25 @@ and its final report, in 72 to 87 s on one thread.
 
 The whole of CI (build, layout and extraction, tests, and both sign-offs
 with their planted faults) runs the four mod_dc corners in parallel with the
-short benches. Its last whole run before the model and the flow joined, of
-commit 6ef183c in a clean clone with an empty HOME, took 58.2 minutes
-(3493 s) on 8 cores. .ci/run prints its time on its last line.
+short benches, and then the faults, two cores each. Its last whole run, of
+commit 0c5c8bd in a clean clone with an empty HOME, took 68.6 minutes
+(4115 s) on 8 cores, close to the 70 minutes allowed: the mod_dc corners
+set it, and the faults took 2.4 minutes after them. Both configurations
+ended SIGNOFF PASS. mod_dc is now listed first, so that its corners no
+longer wait behind the first short benches (they started 1.7 minutes into
+the modulator's sign-off in that run). .ci/run prints its time on its last
+line.
 
 ## 6. Open items
 
 signoff/pending lists every row and part that is not met or not built, and
-CI prints it. Every row of both configurations is met in the runs of
-section 1, apart from the stretch row model_sndr_stretch (81.71 dB against
-86 dB), which is printed and gates nothing; the plan puts 86 dB beyond this
-loop without chopping. The list holds the crossing runs outside CI
-(`make crossings`, doc/crossings.md), which miss rows of the bias block and
-OTA2 there, the extraction's floating resistor bodies, and what was found
-in files that the project does not edit.
+CI prints it. Every row of both configurations is met in the CI run of
+section 1, and both end SIGNOFF PASS. The stretch row model_sndr_stretch
+(81.71 dB against 86 dB) is missed, printed and gates nothing; the plan
+puts 86 dB beyond this loop without chopping. The list holds the crossing
+runs outside CI (`make crossings`, doc/crossings.md), which miss rows of
+the bias block and OTA2 there, the extraction's floating resistor bodies,
+and what was found in files that the project does not edit.
 
 The other documents are doc/datasheet.rst, doc/design_review.rst (the plan
 review with the bench that covers each case), doc/design_notes.rst (each
