@@ -124,7 +124,7 @@ model_sndr_stretch (stretch, missed)  >= 86 dB         81.71 dB      slow_hot   
 int1_settle (locked)                  <= 180 ns        152.8 ns      slow_hot      int1_step       extracted
 ota1_pm (locked)                      >= 55 deg        71.0 deg      slow_hot      int1_loop       extracted
 ota1_cmfb_pm (locked)                 >= 45 deg        60.2 deg      slow_hot      ota1_cm_loop    extracted
-ota1_offset (locked)                  <= 6 mV          0.95 mV       typ, 30       ota1_offset     extracted
+ota1_offset (locked)                  <= 6 mV          0.99 mV       typ, 30       ota1_offset     extracted
 ota2_pm (locked)                      >= 55 deg        64.3 deg      slow_cold     int2_loop       schematic
 ota2_cmfb_pm (locked)                 >= 45 deg        67.7 deg      slow_hot      ota2_cm_loop    schematic
 logic_bench (locked)                  0 failures       0             RTL           logic_bench     RTL
@@ -157,8 +157,8 @@ configurations, in a clean clone); the separate `signoff sim` runs made
 while building the model, mod_dc and logic_flow benches gave the same
 figures.
 
-The offset row is \|mean\| + 3 sigma of 30 fixed-seed samples at typ,
-which also meets the 3 mV stretch row; a `signoff sim` run of the same 30
+The offset row is the larger side of \|mean\| + 3 sigma of 30 fixed-seed
+samples at typ, which also meets the 3 mV stretch row; a `signoff sim` run of the same 30
 samples at every corner gave at most 1.01 mV, at slow_hot. The noise figures are the
 thermal plateau and the density at 1 kHz of OTA1 alone from .noise, an
 estimate. The loop

@@ -46,43 +46,75 @@ specification's limits, and the other rows are the project's own.
 signoff/modulator.toml and the locked limits hold 60 rows (20 locked, two
 of them stretch rows, and 40 the project's own), and signoff/ota1.toml
 holds the drawn OTA1's locked row and three rows of the project's own. The
-table gives the worst figure of each row, where it occurs, and the netlist
-that made it.
+table gives every row with its worst figure (for a window, the range over
+the corners), where it occurs, and the netlist that made it. The offset
+rows give the larger side of |mean| + 3 sigma.
 
 | Row | Limit | Figure | Where | Bench | Netlist |
 |-----|-------|--------|-------|-------|---------|
+| int1_settle (locked) | at most 180 ns | 152.8 ns | slow_hot | int1_step | extracted OTA1, other blocks schematic |
+| ota1_pm (locked) | at least 55 deg | 71.0 deg | slow_hot | int1_loop | extracted OTA1, other blocks schematic |
+| ota1_pm_drawn (locked, signoff/ota1.toml) | at least 55 deg | 70.3 deg | slow_hot | OTA1 alone with its feedback capacitors (ota1_drawn_loop) | extracted OTA1 alone |
+| ota1_offset (locked) | \|mean\| + 3 sigma at most 6 mV | 0.99 mV | typ, 30 samples | ota1_offset | extracted OTA1 |
+| ota1_offset_stretch (stretch) | at most 3 mV | 0.99 mV | typ, 30 samples | ota1_offset | extracted OTA1 |
+| ota1_cmfb_pm (locked) | at least 45 deg | 60.2 deg | slow_hot | ota1_cm_loop | extracted OTA1 (ota1_open), other blocks schematic |
+| ota2_pm (locked) | at least 55 deg | 64.3 deg | slow_cold | int2_loop | schematic |
+| ota2_cmfb_pm (locked) | at least 45 deg | 67.7 deg | slow_hot | ota2_cm_loop | schematic |
 | mod_mean_typ (locked) | at most 0.02 FS | 0.0002 FS | typ | mod_dc | extracted OTA1, other blocks schematic |
 | mod_mean (locked) | at most 0.03 FS | 0.0041 FS | slow_cold | mod_dc | extracted OTA1, other blocks schematic |
 | int1_swing (locked) | at most 0.4 V | 0.307 V | slow_hot | mod_dc | extracted OTA1, other blocks schematic |
 | int2_swing (locked) | at most 0.4 V | 0.218 V | slow_cold | mod_dc | extracted OTA1, other blocks schematic |
 | power (locked) | at most 1.2 mW | 0.391 mW | typ | mod_dc | extracted OTA1, other blocks schematic |
-| model_agreement (locked) | at most 0.01 FS | 0.0043 FS | slow_cold | mod_dc | model against the transistors above |
 | model_sndr (locked) | at least 80 dB | 81.71 dB | slow_hot | model | model, parameters from the extracted OTA1 and the other schematics |
-| model_sndr_stretch (stretch) | at least 86 dB | 81.71 dB, missed | slow_hot | model | as above |
-| int1_settle (locked) | at most 180 ns | 152.8 ns | slow_hot | int1_step | extracted OTA1, other blocks schematic |
-| ota1_pm (locked) | at least 55 deg | 71.0 deg | slow_hot | int1_loop | extracted OTA1, other blocks schematic |
-| ota1_pm_drawn (locked, signoff/ota1.toml) | at least 55 deg | 70.3 deg | slow_hot | OTA1 alone with its feedback capacitors | extracted OTA1 alone |
-| ota1_cmfb_pm (locked) | at least 45 deg | 60.2 deg | slow_hot | ota1_cm_loop | extracted OTA1 (ota1_open), other blocks schematic |
-| ota1_offset (locked) | \|mean\| + 3 sigma at most 6 mV | 0.95 mV | typ, 30 samples | ota1_offset | extracted OTA1 |
-| ota1_offset_stretch (stretch) | at most 3 mV | 0.95 mV | typ, 30 samples | ota1_offset | extracted OTA1 |
-| ota2_pm (locked) | at least 55 deg | 64.3 deg | slow_cold | int2_loop | schematic |
-| ota2_cmfb_pm (locked) | at least 45 deg | 67.7 deg | slow_hot | ota2_cm_loop | schematic |
-| logic_bench, logic_reset (locked) | 0 failures, 0 unknown | 0, 0 | RTL in Icarus | logic_bench | RTL |
-| logic_route, logic_setup, logic_hold (locked) | 0, 0 ns, 0 ns | 0, 19.28 ns, 0.125 ns | slow and fast Liberty, 5% derate | logic_flow | routed sd_ctrl from the OpenROAD flow |
-| ota1_flicker | at most 90 nV/rtHz at 1 kHz | 80.1 nV/rtHz | slow_hot | ota1_noise (.noise, an estimate) | extracted OTA1 |
-| ota1_noise | at most 11 nV/rtHz | 10.8 nV/rtHz | slow_hot | ota1_noise (.noise, an estimate) | extracted OTA1 |
-| ota1_slew | at least 10 V/us | 11.7 V/us | slow_hot | ota1_op | extracted OTA1 |
-| ota1_iq (schematic) | 15.5 to 55.6 uA | 26.4 to 28.6 uA | all corners | ota1_op | OTA1 schematic |
+| model_sndr_stretch (stretch) | at least 86 dB | 81.71 dB, missed | slow_hot | model | model, parameters from the extracted OTA1 and the other schematics |
+| model_agreement (locked) | at most 0.01 FS | 0.0043 FS | slow_cold | mod_dc | model against the transistor run above |
+| logic_bench (locked) | 0 failures | 0 | RTL | logic_bench | RTL in Icarus |
+| logic_reset (locked) | 0 unknown outputs | 0 | RTL | logic_bench | RTL in Icarus |
+| logic_route (locked) | 0 violations | 0 | routed layout | logic_flow | routed sd_ctrl, OpenROAD flow |
+| logic_setup (locked) | at least 0 ns | 19.28 ns | slow Liberty, 5% derate | logic_flow | routed sd_ctrl, OpenROAD flow |
+| logic_hold (locked) | at least 0 ns | 0.125 ns | fast Liberty, 5% derate | logic_flow | routed sd_ctrl, OpenROAD flow |
+| int1_sum_dip | at most 0.2 V | 0.126 V | typ | int1_step | extracted OTA1, other blocks schematic |
+| int1_reset_tail | at least 50 mV | 140 mV | slow_hot | int1_reset | schematic, OTA1 from its sub-blocks |
+| int1_reset_sum | at most 10 mV | 6.06 mV | slow_hot | int1_reset | schematic, OTA1 from its sub-blocks |
+| int1_loop_op | at most 10 mV | 2e-11 mV | slow_hot | int1_loop | extracted OTA1, other blocks schematic |
+| ota1_sat | at least 50 mV | 90.1 mV | slow_hot | ota1_op | OTA1 schematic sub-blocks |
+| ota1_iq | 15.5 to 55.6 uA | 26.4 to 28.6 uA | all corners | ota1_op | OTA1 schematic sub-blocks |
+| ota1_gain | at least 60 dB | 62.7 dB | slow_hot | ota1_op | extracted OTA1 |
 | ota1_gbw | 18 to 22 MHz | 21.3 MHz | typ | ota1_op | extracted OTA1 |
-| ota1_sat (schematic), ota2_sat, bias_sat | at least 50 mV | 90, 91, 112 mV | slow_hot | ota1_op, ota2_op, bias_op | schematic |
-| int1_reset_sum (schematic) | at most 10 mV | 6.1 mV | slow_hot | int1_reset | schematic |
-| ota1_cm_swing, ota1_cm_swing_gain | at most 20 mV, at least 20 dB | 14.2 mV, 20.25 dB | fast_cold, slow_hot | ota1_cm_swing | extracted OTA1 (ota1_open) |
+| ota1_slew | at least 10 V/us | 11.7 V/us | slow_hot | ota1_op | extracted OTA1 |
+| ota1_supply | at most 250 uA | 236 uA | fast_cold | ota1_op | extracted OTA1 |
+| ota1_noise | at most 11 nV/rtHz | 10.8 nV/rtHz | slow_hot | ota1_noise | extracted OTA1 |
+| ota1_flicker | at most 90 nV/rtHz | 80.1 nV/rtHz | slow_hot | ota1_noise | extracted OTA1 |
+| ota1_rppd_noise | 0.9 to 1.1 | 1.00 | typ | ota1_noise | extracted OTA1 |
+| ota1_cm_swing | at most 20 mV | 14.2 mV | fast_cold | ota1_cm_swing | extracted OTA1 (ota1_open), other blocks schematic |
+| ota1_cm_swing_gain | at least 20 dB | 20.25 dB | slow_hot | ota1_cm_swing | extracted OTA1 (ota1_open), other blocks schematic |
 | ota1_tie_distance (signoff/ota1.toml) | at most 20 um | 16.0 um | layout | kit_rules | drawn layout |
 | ota1_wide_space, ota1_wide_space_margin (signoff/ota1.toml) | 0 breaks, margin at least 0 | 0, 0.16 um | layout | kit_rules | drawn layout |
-| int2_b2 | 0.245 to 0.255 | 0.2503 to 0.2509 | all corners | int2_step | schematic |
 | comp_delay | at most 20 ns | 2.30 ns | slow_cold | comp_delay | schematic |
+| comp_sign | right sign, 1 | 1 | all corners | comp_delay | schematic |
 | comp_memory | 1 mV decided right after +-0.4 V | 1 | all corners | comp_delay | schematic |
+| comp_power | at most 20 uW | 0.42 uW | fast_cold | comp_delay | schematic |
 | clk_nonoverlap | at least 2 ns | 2.84 ns | fast_cold | clk_edges | schematic |
+| clk_nonoverlap_max | at most 8 ns | 5.41 ns | slow_cold | clk_edges | schematic |
+| clk_bottom_plate | at least 0.5 ns | 1.10 ns | fast_cold | clk_edges | schematic |
+| clk_edge | at most 1 ns | 0.434 ns | slow_hot | clk_edges | schematic |
+| clk_power | at most 30 uW | 14.9 uW | fast_cold | clk_edges | schematic |
+| bias_sat | at least 50 mV | 112 mV | slow_hot | bias_op | schematic |
+| bias_vcmi | 0.25 to 0.35 V | 0.281 to 0.310 V | all corners | bias_op | schematic |
+| bias_ib1 | 9 to 11 uA | 9.65 to 10.03 uA | all corners | bias_op | schematic |
+| bias_ib2 | 9 to 11 uA | 9.65 to 10.03 uA | all corners | bias_op | schematic |
+| bias_start | 9 to 11 uA | 9.65 to 10.03 uA | all corners | bias_op | schematic |
+| bias_power | at most 80 uW | 61.8 uW | fast_cold | bias_op | schematic |
+| int2_loop_op | at most 10 mV | 1.5e-10 mV | fast_cold | int2_loop | schematic |
+| ota2_cm_split | at most 1 mV | 0.0003 mV | slow_cold | ota2_cm_loop | schematic |
+| ota2_sat | at least 50 mV | 90.8 mV | slow_hot | ota2_op | schematic |
+| ota2_supply | at most 100 uA | 47.0 uA | fast_cold | ota2_op | schematic |
+| ota2_gain | at least 48 dB | 51.5 dB | slow_hot | ota2_op | schematic |
+| int2_a2 | 0.49 to 0.51 | 0.4995 to 0.5006 | all corners | int2_step | schematic |
+| int2_b2 | 0.245 to 0.255 | 0.2503 to 0.2509 | all corners | int2_step | schematic |
+| int2_settle | at most 0.5 % | 0.0561 % | slow_cold | int2_step | schematic |
+| int2_kick | at least -200 mV | -112 mV | typ | int2_step | schematic |
+| int2_cm_return | -10 to 10 mV | 0.25 mV | slow_hot | int2_cm | schematic |
 
 The model's SNDR at each corner, the mean of four tone phases of 2^16
 points with a -6 dBFS tone, is 81.86 dB at typ, 81.71 dB at slow_hot,
