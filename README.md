@@ -249,20 +249,23 @@ and its final report, in 72 to 87 s on one thread.
 
 The whole of CI (build, layout and extraction, tests, and both sign-offs
 with their planted faults) runs the four mod_dc corners in parallel with the
-short benches, and then the faults, two cores each. Its last whole run, of
-commit 0c5c8bd in a clean clone with an empty HOME, took 68.6 minutes
-(4115 s) on 8 cores, close to the 70 minutes allowed: the mod_dc corners
-set it, and the faults took 2.4 minutes after them. Both configurations
-ended SIGNOFF PASS. mod_dc is now listed first, so that its corners no
-longer wait behind the first short benches (they started 1.7 minutes into
-the modulator's sign-off in that run). .ci/run prints its time on its last
-line.
+short benches, and then the faults, two cores each. Its run of commit
+0c5c8bd in a clean clone with an empty HOME took 68.6 minutes (4115 s) on
+8 cores, and its run of commit ab607d3, with mod_dc listed first, 70.3
+minutes (4216 s): both ended SIGNOFF PASS with the same figures, but the
+second is 0.3 minutes over the 70 minutes that the plan allows. The mod_dc
+corners set the time (61.0 to 63.4 minutes in the first run, 62.2 to 65.1
+in the second, with 2.0 to 2.3 minutes of block simulations and model in
+each), and the faults take about 2.5 minutes after them; in the CI run of
+commit 6ef183c the same transistor runs took 51.1 to 56.4 minutes. Listing
+mod_dc first gained 17 s. .ci/run prints its time on its last line.
 
 ## 6. Open items
 
 signoff/pending lists every row and part that is not met or not built, and
 CI prints it. Every row of both configurations is met in the CI run of
-section 1, and both end SIGNOFF PASS. The stretch row model_sndr_stretch
+section 1, and both end SIGNOFF PASS. The whole CI run is at the 70-minute
+bound (section 5), which is listed. The stretch row model_sndr_stretch
 (81.71 dB against 86 dB) is missed, printed and gates nothing; the plan
 puts 86 dB beyond this loop without chopping. The list holds the crossing
 runs outside CI (`make crossings`, doc/crossings.md), which miss rows of
