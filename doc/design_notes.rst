@@ -595,3 +595,33 @@ first reported none of the late-clock cases: the RTL has no timescale, so
 in Icarus a delay of 250 in the patch meant 250 s and its condition never
 held. The test now adds a timescale to its copy, and all seven outputs are
 caught after reset, after a short rst_n pulse and with a late clock.
+
+36. Benches of the reference design's choices
+=============================================
+
+The telescopic stage's ideal cascode gates were first searched from
+vdd - 1.05 V upwards, and the best margin ended on the range's edge
+(-31 mV at typ); the range now starts at ground, the lowest gate voltage
+that can be built, and the best PMOS gate lies inside it. The copy of OTA1
+with every device 18 times wider and its compensation unchanged went flat
+from 10 to 50 MHz and then lost its phase; scaling Rz alone, or Cc and Rz
+together, still left it unstable at the cold corners, because nodes that
+run at a fixed current density keep their pole frequencies. That is the
+finding the bench reports, and the copy was not redesigned. As in
+int1_caps, the loop figures first vanished at each new operating point and
+are kept as variables, and the states are numbered because ngspice compares
+words in an if as vectors.
+
+37. CI time
+===========
+
+With the model's block simulations inside mod_dc and the model bench and
+its fault added, CI took 68.6 minutes on commit 0c5c8bd and 70.3 minutes on
+commit ab607d3, against the 70 minutes that the plan allows. The four
+mod_dc corners set the time. With the same transistor deck they took 51.1
+to 56.4 minutes in the CI run of commit 6ef183c and 61.0 to 65.1 minutes
+in these two runs, so most of the rise is the machine running slower; the
+block simulations add 2.0 to 2.3 minutes and the model fault about
+2.5 minutes at the end. Listing mod_dc first gained 17 s. Not yet tried:
+trap integration, which ran the first cut's corners in 41 to 43 minutes but
+needs all four corners run to the end again.
