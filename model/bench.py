@@ -4,7 +4,6 @@
 
 import argparse
 import math
-import subprocess
 import sys
 
 from model import blocks
@@ -146,20 +145,11 @@ def model_bench(corner):
 
 def transistor_run(corner):
     """The whole modulator on transistors, benches/mod_dc.sp, in its own folder."""
-    title, body = blocks.deck_body("benches/mod_dc.sp")
     work = corner.folder / "transistors"
-    work.mkdir(parents=True, exist_ok=True)
-    deck = work / "run.sp"
-    deck.write_text(f"{title}\n{corner.header}.include {corner.netlist}\n{body}")
-    with open(work / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, stdout=log, stderr=subprocess.STDOUT)
-    text = (work / "run.log").read_text()
     try:
-        if result.returncode != 0:
-            raise DataError(f"ngspice exit status {result.returncode}")
-        blocks.figures(text)
+        blocks.run_deck("benches/mod_dc.sp", work, corner.header, corner.netlist)
     except DataError as error:
-        raise DataError(f"transistor run: {error} (see {work / 'run.log'})") from None
+        raise DataError(f"transistor run: {error}") from None
     wave = read_table(work / "mod_dc.dat", COLUMNS)
     info = read_info(work / "mod_dc.info", ["input_fs", "period_s"])
     if info["input_fs"] != DC_LEVEL:

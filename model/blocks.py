@@ -94,10 +94,14 @@ def figures(log):
     return found
 
 
-def simulate(name, folder, header, netlist):
-    """Runs one block deck in its own folder and returns its figures."""
-    title, body = deck_body(DECKS[name])
-    work = Path(folder) / name
+def run_deck(path, work, header, netlist):
+    """Runs a bench deck through the corner's header and netlist in the folder work.
+
+    Returns the deck's figures and its run time, or raises with the log's
+    first error.
+    """
+    title, body = deck_body(path)
+    work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     deck = work / "run.sp"
     deck.write_text(f"{title}\n{header}.include {netlist}\n{body}")
@@ -105,13 +109,22 @@ def simulate(name, folder, header, netlist):
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=work, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (work / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise DataError(f"ngspice exit status {result.returncode} (see {work / 'run.log'})")
     try:
-        if result.returncode != 0:
-            raise DataError(f"ngspice exit status {result.returncode}")
         found = figures(log)
     except DataError as error:
-        raise DataError(f"block {name}: {error} (see {work / 'run.log'})") from None
-    found["seconds"] = time.monotonic() - started
+        raise DataError(f"{error} (see {work / 'run.log'})") from None
+    return found, time.monotonic() - started
+
+
+def simulate(name, folder, header, netlist):
+    """Runs one block deck in its own folder and returns its figures."""
+    try:
+        found, seconds = run_deck(DECKS[name], Path(folder) / name, header, netlist)
+    except DataError as error:
+        raise DataError(f"block {name}: {error}") from None
+    found["seconds"] = seconds
     return found
 
 
