@@ -18,10 +18,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
-from model.bitstream import crossings, read_table, sample, to_bits  # noqa: E402
-from model.post_dc import COLUMNS, release_time  # noqa: E402
-from model.post_step import COLUMNS as STEP_COLUMNS  # noqa: E402
-from model.sndr import TONE_BIN, power_spectrum, read_bitstream, sndr_db  # noqa: E402
+from measure.bitstream import crossings, read_table, sample, to_bits  # noqa: E402
+from measure.post_dc import COLUMNS, release_time  # noqa: E402
+from measure.post_step import COLUMNS as STEP_COLUMNS  # noqa: E402
+from measure.sndr import TONE_BIN, power_spectrum, read_bitstream, sndr_db  # noqa: E402
 
 RUNS = pathlib.Path("build/signoff")
 OUT = pathlib.Path("doc")

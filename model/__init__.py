@@ -1,3 +1,3 @@
 # ==============================================================================
-# __init__.py          elara-sigma model and measurement code
+# __init__.py          behavioural model of the loop and its benches
 # ==============================================================================

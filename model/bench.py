@@ -7,12 +7,13 @@ import math
 import sys
 
 from model import blocks
-from model.bitstream import DataError, read_info, read_table
+from measure.bitstream import DataError, read_info, read_table
 from model.blocks import Corner, need
 from model.loop import LoopParameters, dc_mean, simulate
 from model.noise import report_lines
-from model.post_dc import COLUMNS, measure
-from model.sndr import PHASES, tone, write_bitstream
+from measure.post_dc import COLUMNS, measure
+from measure.sndr import PHASES, write_bitstream
+from model.tones import tone
 
 # Integrator-2 scale for its kT/C and summing-node parasitic. The loop itself
 # takes a2, b2 and beta2 as measured.

@@ -9,7 +9,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from model.bitstream import DataError
+from measure.bitstream import DataError
 
 ROOT = Path(__file__).resolve().parent.parent
 

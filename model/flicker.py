@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from model.bitstream import DataError
+from measure.bitstream import DataError
 
 
 # ------------------------------------------------------------------------------

@@ -7,7 +7,7 @@ import math
 
 import numpy as np
 
-from model.bitstream import DataError, sinc2_mean
+from measure.bitstream import DataError, sinc2_mean
 from model.flicker import flicker_sequence
 
 BOLTZMANN = 1.380649e-23

@@ -9,7 +9,8 @@ import time
 
 from model.flicker import band_power, flicker_density
 from model.loop import LoopParameters, ktc_variance, ota1_thermal_variance
-from model.sndr import POINTS, TONE_VOLTS, model_sndr, phase_powers
+from measure.sndr import POINTS, TONE_VOLTS
+from model.tones import model_sndr, phase_powers
 
 # Budget lines (V^2 in band, referred to the input)
 BUDGET = {

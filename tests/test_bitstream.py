@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 import make_mod_dc_case
-from model import post_dc
-from model.bitstream import DataError, crossings, peak, read_info, read_table, sinc2_mean, sinc2_window, to_bits
+from measure import post_dc
+from measure.bitstream import DataError, crossings, peak, read_info, read_table, sinc2_mean, sinc2_window, to_bits
 
 CASES = pathlib.Path(__file__).parent / "cases"
 

@@ -7,7 +7,7 @@ import math
 import pytest
 
 from model.bench import decibels, integrator1, integrator2, p2_width
-from model.bitstream import DataError
+from measure.bitstream import DataError
 from model.blocks import Corner, deck_body, figures, mismatch_header
 
 HEADER = """* typ
@@ -141,7 +141,7 @@ def test_decibels():
 
 
 def test_written_bitstream_reads_back(tmp_path):
-    from model.sndr import read_bitstream, write_bitstream
+    from measure.sndr import read_bitstream, write_bitstream
     bits = [1.0, -1.0, -1.0, 1.0]
     write_bitstream(tmp_path / "bits.txt", bits)
     assert list(read_bitstream(tmp_path / "bits.txt")) == bits

@@ -8,9 +8,9 @@ import math
 import numpy as np
 import pytest
 
-from model.bitstream import DataError
+from measure.bitstream import DataError
 from model.loop import LoopParameters, dc_mean, settle, simulate, transfer
-from model.sndr import model_sndr, tone
+from model.tones import model_sndr, tone
 
 IDEAL = LoopParameters.ideal()
 

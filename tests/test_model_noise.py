@@ -9,11 +9,12 @@ import numpy as np
 import pytest
 
 from model import noise
-from model.bitstream import DataError
+from measure.bitstream import DataError
 from model.flicker import band_power, bin_powers, flicker_density, flicker_sequence, thermal_floor
 from model.loop import LoopParameters, noise_sources, simulate
-from model.sndr import TONE_BIN as TONE
-from model.sndr import band_powers, tone
+from measure.sndr import TONE_BIN as TONE
+from measure.sndr import band_powers
+from model.tones import tone
 
 RATE = 2.56e6
 POINTS = 2 ** 16

@@ -7,9 +7,10 @@ import math
 import numpy as np
 import pytest
 
-from model.bitstream import DataError
+from measure.bitstream import DataError
 from model.loop import LoopParameters, simulate
-from model.sndr import LOBE, band_powers, power_spectrum, read_bitstream, sndr_db, tone
+from measure.sndr import LOBE, band_powers, power_spectrum, read_bitstream, sndr_db
+from model.tones import tone
 
 POINTS = 2 ** 16
 BAND = 256

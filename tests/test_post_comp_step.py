@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from model import post_comp_step
+from measure import post_comp_step
 
 VDD = 1.2
 START = 0.8e-6

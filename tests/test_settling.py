@@ -8,9 +8,9 @@ import numpy as np
 import pytest
 
 import make_int1_step_case
-from model import post_step
-from model.bitstream import DataError
-from model.settling import settle_time
+from measure import post_step
+from measure.bitstream import DataError
+from measure.settling import settle_time
 
 TAU = 20e-9
 

@@ -5,7 +5,7 @@
 import argparse
 import os
 
-from model.bitstream import DataError
+from measure.bitstream import DataError
 
 
 def arguments(description):

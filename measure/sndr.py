@@ -6,8 +6,7 @@ import math
 
 import numpy as np
 
-from model.bitstream import DataError
-from model.loop import simulate
+from measure.bitstream import DataError
 
 # 7-term Blackman-Harris, sidelobes below -180 dB
 WINDOW_TERMS = (0.27105140069342, 0.43329793923448, 0.21812299954311, 0.06592544638803,
@@ -135,33 +134,3 @@ def write_bitstream(path, bits):
     with open(path, "w") as stream:
         stream.write(f"bits {bits.size}\n")
         stream.writelines("+1\n" if bit > 0 else "-1\n" for bit in bits)
-
-
-# ------------------------------------------------------------------------------
-# Model SNDR
-# ------------------------------------------------------------------------------
-
-def tone(phase, points=POINTS, amplitude=TONE_VOLTS, bin_number=TONE_BIN):
-    return amplitude * np.sin(2 * math.pi * bin_number * np.arange(points) / points + phase)
-
-
-def phase_powers(parameters, seed=0, points=POINTS, phases=PHASES):
-    """Tone and noise power (V^2 at the input) of the run at each tone phase.
-
-    The phases are spread over half a period because the ideal loop is odd,
-    so a phase and its opposite give the same pattern. Each phase has its own
-    noise seed, seed plus its index.
-    """
-    band_bin = points // (2 * parameters.osr)
-    results = []
-    for index, phase in enumerate(phases):
-        bits, _, _ = simulate(parameters, tone(phase, points), seed + index)
-        signal, noise = band_powers(bits, TONE_BIN, band_bin)
-        results.append((signal * parameters.vref ** 2, noise * parameters.vref ** 2))
-    return results
-
-
-def model_sndr(parameters, seed=0, points=POINTS):
-    """Mean SNDR in dB over the four tone phases, and each phase's SNDR."""
-    phases = [10 * math.log10(signal / noise) for signal, noise in phase_powers(parameters, seed, points)]
-    return sum(phases) / len(phases), phases

@@ -5,9 +5,9 @@
 import os
 import sys
 
-from model.bitstream import DataError, crossings, read_info, read_table
-from model.runs import arguments, report, supply
-from model.settling import settle_time
+from measure.bitstream import DataError, crossings, read_info, read_table
+from measure.runs import arguments, report, supply
+from measure.settling import settle_time
 
 COLUMNS = ["time", "v(p2)", "v(y1p)", "v(y1n)", "v(p2r)", "v(y1pr)", "v(y1nr)"]
 HOLD = 1e-6

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from model.bitstream import DataError
+from measure.bitstream import DataError
 
 
 def settle_time(time, signal, start, end, fraction=1e-3):

@@ -7,8 +7,8 @@ import sys
 
 import numpy as np
 
-from model.bitstream import DataError, crossings, peak, read_info, read_table, sample, sinc2_mean, to_bits
-from model.runs import arguments, report, supply
+from measure.bitstream import DataError, crossings, peak, read_info, read_table, sample, sinc2_mean, to_bits
+from measure.runs import arguments, report, supply
 
 COLUMNS = ["time", "v(clk)", "v(dout)", "v(xdut.int_rst)", "v(xdut.y1p)", "v(xdut.y1n)",
            "v(xdut.y2p)", "v(xdut.y2n)", "i(vsup)"]

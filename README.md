@@ -218,7 +218,8 @@ The folders below hold the design and its verification.
 | rtl/      | sd_ctrl in SystemVerilog and its testbench             |
 | flow/     | Yosys synthesis, netlist writer, OpenROAD flow of sd_ctrl |
 | benches/  | ngspice testbenches                                   |
-| model/    | behavioural model, SNDR, model and mod_dc command benches, post-processing |
+| model/    | behavioural model of the loop, model and mod_dc command benches |
+| measure/  | post-processing of the bench runs: bitstream, sinc2 mean, SNDR, settling |
 | signoff/  | sign-off configuration, locked limits, pending list   |
 | tests/    | pytest tests, test cases and planted faults           |
 | doc/      | datasheet, design review table, design notes          |
