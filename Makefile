@@ -7,7 +7,7 @@ export TMPDIR := /tmp
 # numpy would otherwise take every core for its small transforms
 export OPENBLAS_NUM_THREADS := 1
 
-.PHONY: all test model typ signoff layout flow crossings changes clean
+.PHONY: all test model typ typ-gates transfer signoff layout flow crossings changes clean
 
 all: rtl layout
 
@@ -60,7 +60,7 @@ model: all
 
 typ: all
 	@echo "mod_dc at typ: the model's block simulations and DC run, about a minute,"
-	@echo "then 222 clock cycles of the whole modulator on transistors, about 50"
+	@echo "then 222 clock cycles of the whole modulator on transistors, about 25"
 	@echo "minutes on one thread. The figures print at the end and stay in"
 	@echo "build/signoff/modulator.sim.mod_dc/spec/table.md, the transistor run's log in"
 	@echo "build/signoff/modulator.sim.mod_dc/spec/mod_dc/typ/transistors/run.log."
@@ -69,6 +69,25 @@ typ: all
 signoff: all
 	signoff run signoff/ota1.toml
 	signoff run signoff/modulator.toml
+
+# ------------------------------------------------------------------------------
+# Whole-circuit runs outside CI
+# ------------------------------------------------------------------------------
+# Both read build/long_runs. The transfer runs its five inputs side by side,
+# so each corner takes five threads.
+
+TRANSFER_CORNERS ?= typ,slow_cold
+
+transfer: all
+	@echo "DC transfer at $(TRANSFER_CORNERS): five inputs of 60 cycles after release,"
+	@echo "five threads a corner, about 20 minutes."
+	signoff sim flow/long_runs.toml transfer --corner $(TRANSFER_CORNERS) -j 2 --out build/long_runs
+	$(PYTHON) doc/plots.py transfer build/long_runs doc/transfer.png
+
+typ-gates: all
+	@echo "mod_dc at typ with every kit cell of sd_ctrl on transistors, about 40 minutes"
+	@echo "on one thread. Figures in build/long_runs/spec/table.md."
+	signoff sim flow/long_runs.toml mod_dc_gates --corner typ --out build/long_runs
 
 # ------------------------------------------------------------------------------
 # Crossings outside CI

@@ -1,4 +1,4 @@
-mod_dc whole modulator on transistors at +0.25 FS DC
+mod_dc whole modulator on transistors at a DC input
 * ==============================================================================
 * mod_dc.sp            modulator DC conversion, bitstream and peaks
 * ==============================================================================
@@ -12,8 +12,9 @@ mod_dc whole modulator on transistors at +0.25 FS DC
 * ------------------------------------------------------------------------------
 .param period  = 390.625n
 .param infs    = 0.25
+.param cycles  = 222
 .param release = {2*period + 100n}
-.param tstop   = {222*period}
+.param tstop   = {cycles*period}
 .csparam infs   = {infs}
 .csparam period = {period}
 
@@ -66,6 +67,11 @@ xldo dout 0 cparasitic c=10f
 .save v(clk) v(dout) v(xdut.int_rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) i(vsup)
 
 .control
+* ngspice lowers trtol from 7 to 1 for the whole circuit when any XSPICE
+* instance is present, which nearly doubles the accepted points of the
+* transistors. The event-driven logic integrates nothing, so the default
+* stays.
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

@@ -6,7 +6,8 @@
 #   signoff sim signoff/modulator.toml int1_step int1_loop --corner typ,slow_hot,slow_cold,fast_cold
 #   signoff sim signoff/modulator.toml model --corner slow_hot
 #   signoff sim signoff/modulator.toml mod_dc --corner typ
-# `python3 doc/plots.py spectrum CORNER FILE` draws one model spectrum only.
+# `python3 doc/plots.py spectrum CORNER FILE` draws one model spectrum only, and
+# `python3 doc/plots.py transfer RUNS FILE` the DC transfer of make transfer.
 
 import pathlib
 import sys
@@ -148,9 +149,33 @@ def spectrum_plot(corner, out):
     figure.savefig(out, dpi=90)
 
 
+# ------------------------------------------------------------------------------
+# DC transfer
+# ------------------------------------------------------------------------------
+
+def transfer_plot(runs, out):
+    figure, axis = plt.subplots(figsize=(6.4, 3.8))
+    for corner in ("typ", "slow_hot", "slow_cold", "fast_cold"):
+        path = pathlib.Path(runs) / "spec" / "transfer" / corner / "transfer.txt"
+        if not path.exists():
+            continue
+        table = np.loadtxt(path, skiprows=1)
+        inputs, errors = table[:, 0], table[:, 2]
+        axis.plot(inputs, errors * 0.5e6, marker="o", label=corner)
+    axis.axhline(0, color="k", linestyle=":")
+    axis.set_xlabel("input (FS)")
+    axis.set_ylabel("estimate - input (uV)")
+    axis.legend(fontsize=8)
+    axis.set_title("DC transfer, whole modulator, 60 cycles a point", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 if __name__ == "__main__":
     if sys.argv[1:2] == ["spectrum"]:
         spectrum_plot(sys.argv[2], sys.argv[3])
+    elif sys.argv[1:2] == ["transfer"]:
+        transfer_plot(sys.argv[2], sys.argv[3])
     else:
         step_plot()
         loop_plot()

@@ -15,7 +15,7 @@ YOSYS_ENV := TMPDIR=/tmp TERM=$${TERM:-xterm} PDK_ROOT=$(PDK_ROOT) RTL_BUILD=$(R
 # Synthesis to kit cells
 # ------------------------------------------------------------------------------
 
-rtl: $(RTL_BUILD)/sd_ctrl.spice
+rtl: $(RTL_BUILD)/sd_ctrl.spice $(RTL_BUILD)/sd_ctrl_mixed.spice
 
 $(RTL_BUILD)/sd_ctrl.json: rtl/sd_ctrl.sv flow/synth_sd_ctrl.tcl
 	@mkdir -p $(RTL_BUILD)
@@ -23,6 +23,11 @@ $(RTL_BUILD)/sd_ctrl.json: rtl/sd_ctrl.sv flow/synth_sd_ctrl.tcl
 
 $(RTL_BUILD)/sd_ctrl.spice: $(RTL_BUILD)/sd_ctrl.json flow/json_to_spice.py
 	python3 flow/json_to_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# The same netlist with the idle logic event-driven, for the long runs, and
+# its delays at each Liberty corner beside it
+$(RTL_BUILD)/sd_ctrl_mixed.spice: $(RTL_BUILD)/sd_ctrl.json flow/json_to_mixed.py flow/json_to_spice.py
+	python3 flow/json_to_mixed.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $(STDCELL)/lib $@
 
 # ------------------------------------------------------------------------------
 # Logic testbench

@@ -4,15 +4,19 @@
 
 import argparse
 import math
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
-from model import blocks
 from measure.bitstream import DataError, read_info, read_table
-from model.blocks import Corner, need
-from model.loop import LoopParameters, dc_mean, simulate
-from model.noise import report_lines
+from measure.estimate import run_estimate
 from measure.post_dc import COLUMNS, measure
 from measure.sndr import PHASES, write_bitstream
+from measure.transfer import straight_line
+from model import blocks
+from model.blocks import ROOT, Corner, need
+from model.loop import LoopParameters, dc_mean, simulate
+from model.noise import report_lines
 from model.tones import tone
 
 # Integrator-2 scale for its kT/C and summing-node parasitic. The loop itself
@@ -22,6 +26,18 @@ CI2 = 1e-12
 DC_LEVEL    = 0.25
 DC_CYCLES   = 200
 DC_SETTLING = 8
+
+# Two idle cycles, two in the synchroniser and sixteen counted before the
+# integrators are released, and the cycle in which the release falls
+RESET_CYCLES = 21
+
+# DC transfer, plan of the datasheet's transfer section
+TRANSFER_LEVELS = (-0.6, -0.3, 0.0, 0.3, 0.6)
+TRANSFER_CYCLES = 60
+TRANSFER_WORKERS = 5
+
+# Liberty corner of the event-driven logic's delays, by process
+LIBERTY_CORNER = {"tt": "typ", "ss": "slow", "ff": "fast"}
 
 
 # ------------------------------------------------------------------------------
@@ -144,39 +160,103 @@ def model_bench(corner):
     return parameter_lines(loop) + report_lines(loop)
 
 
-def transistor_run(corner):
-    """The whole modulator on transistors, benches/mod_dc.sp, in its own folder."""
-    work = corner.folder / "transistors"
+def logic_netlist(corner, view, work):
+    """The corner's netlist with sd_ctrl in the given view.
+
+    gates keeps every kit cell on transistors. mixed puts sd_ctrl_mixed in
+    its place, the idle logic event-driven, with the delays of the corner's
+    Liberty.
+    """
+    if view == "gates":
+        return corner.netlist
+    text = corner.netlist.read_text()
+    gates = re.compile(r"^\.subckt sd_ctrl .*?^\.ends sd_ctrl\b.*?\n", re.M | re.S | re.I)
+    if len(gates.findall(text)) != 1 or text.count(".subckt sd_ctrl_mixed ") != 1:
+        raise DataError(f"{corner.netlist} holds no single sd_ctrl and sd_ctrl_mixed")
+    text = gates.sub("", text)
+    text = text.replace(".subckt sd_ctrl_mixed ", ".subckt sd_ctrl ").replace(".ends sd_ctrl_mixed", ".ends sd_ctrl")
     try:
-        blocks.run_deck("benches/mod_dc.sp", work, corner.header, corner.netlist)
+        timing = ROOT / "build" / "rtl" / f"sd_ctrl_mixed_{LIBERTY_CORNER[corner.process]}.param"
+        text += timing.read_text()
+    except KeyError:
+        raise DataError(f"no Liberty corner for process {corner.process}") from None
+    except OSError as error:
+        raise DataError(f"{timing}: {error.strerror}") from None
+    path = work / "cells_mixed.spice"
+    work.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def transistor_run(corner, loop, level, cycles, view, folder="transistors"):
+    """The whole modulator on transistors, benches/mod_dc.sp, in its own folder.
+
+    Returns the deck's post figures and the input estimate over the first
+    cycles after release.
+    """
+    work = corner.folder / folder
+    netlist = logic_netlist(corner, view, work)
+    parameters = {"infs": level, "cycles": RESET_CYCLES + cycles + 1}
+    try:
+        blocks.run_deck("benches/mod_dc.sp", work, corner.header, netlist, parameters)
     except DataError as error:
         raise DataError(f"transistor run: {error}") from None
     wave = read_table(work / "mod_dc.dat", COLUMNS)
     info = read_info(work / "mod_dc.info", ["input_fs", "period_s"])
-    if info["input_fs"] != DC_LEVEL:
-        raise DataError(f"the transistor deck converts {info['input_fs']} FS, the model {DC_LEVEL}")
-    return measure(wave, info, corner.vdd, DC_CYCLES, DC_SETTLING)
+    if info["input_fs"] != level:
+        raise DataError(f"the transistor deck converts {info['input_fs']} FS, not {level}")
+    estimate = run_estimate(wave, info["period_s"], corner.vdd, loop.a1_loaded, loop.vref, cycles)
+    return wave, info, estimate
 
 
-def dc_bench(corner):
+def dc_bench(corner, view):
     """Model first, then the transistors, at +0.25 FS, and the gap between their means."""
     loop = parameters(corner, noisy=False)
     model_mean = dc_mean(loop, DC_LEVEL, DC_CYCLES, DC_SETTLING)
-    lines = [f"model_mean_fs = {model_mean:.6g}"]
-    print("\n".join(lines), flush=True)
-    figures = transistor_run(corner)
+    print(f"model_mean_fs = {model_mean:.6g}", flush=True)
+    print(f"sd_ctrl view: {view}", flush=True)
+    wave, info, estimate = transistor_run(corner, loop, DC_LEVEL, DC_CYCLES, view)
+    figures = measure(wave, info, corner.vdd, DC_CYCLES, DC_SETTLING)
     figures["mean_gap_fs"] = abs(model_mean - figures["mean_fs"])
-    return [f"{name} = {value:.6g}" for name, value in figures.items()]
+    figures["estimate_fs"] = estimate
+    figures["estimate_error_fs"] = abs(estimate - DC_LEVEL)
+    figures["a1_loaded"] = loop.a1_loaded
+    return [f"{name} = {value:.8g}" for name, value in figures.items()]
+
+
+def transfer_bench(corner):
+    """Five DC inputs, each the estimate over its first cycles after release."""
+    loop = parameters(corner, noisy=False)
+
+    def point(level):
+        return transistor_run(corner, loop, level, TRANSFER_CYCLES, "mixed", f"transfer/{level:+.1f}")[2]
+
+    with ThreadPoolExecutor(TRANSFER_WORKERS) as pool:
+        estimates = list(pool.map(point, TRANSFER_LEVELS))
+    figures = straight_line(TRANSFER_LEVELS, estimates, loop.vref)
+    table = ["input_fs estimate_fs error_fs"]
+    table += [f"{level:+.2f} {estimate:.8f} {estimate - level:+.3e}"
+              for level, estimate in zip(TRANSFER_LEVELS, estimates)]
+    (corner.folder / "transfer.txt").write_text("\n".join(table) + "\n")
+    return table + [f"{name} = {value:.6g}" for name, value in figures.items()] + [
+        f"a1_loaded = {loop.a1_loaded:.6g}"]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="model and whole-circuit command benches")
-    parser.add_argument("bench", choices=["model", "dc"])
+    parser.add_argument("bench", choices=["model", "dc", "transfer"])
+    parser.add_argument("--logic", choices=["mixed", "gates"], default="mixed",
+                        help="sd_ctrl view of the whole-circuit run")
     args = parser.parse_args(argv)
     corner = None
     try:
         corner = Corner()
-        lines = model_bench(corner) if args.bench == "model" else dc_bench(corner)
+        if args.bench == "model":
+            lines = model_bench(corner)
+        elif args.bench == "dc":
+            lines = dc_bench(corner, args.logic)
+        else:
+            lines = transfer_bench(corner)
     except DataError as error:
         print(f"Error: {args.bench} bench: {error}")
         return 1

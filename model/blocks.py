@@ -62,19 +62,29 @@ def mismatch_header(text, seed):
     return "\n".join(lines) + "\n"
 
 
-def deck_body(path):
-    """A bench deck without its title line, its includes made absolute."""
+def deck_body(path, parameters=None):
+    """A bench deck without its title line, its includes made absolute.
+
+    parameters gives new values to the deck's own .param lines, each of
+    which must be there exactly once.
+    """
     path = ROOT / path
     try:
         lines = path.read_text().splitlines()
     except OSError as error:
         raise DataError(f"{path}: {error.strerror}") from None
-    body = []
+    body, set_here = [], []
     for line in lines[1:]:
         words = line.split()
         if words[:1] == [".include"] and len(words) == 2:
             line = f".include {(path.parent / words[1].strip(chr(34))).resolve()}"
+        elif words[:1] == [".param"] and len(words) >= 2 and words[1] in (parameters or {}):
+            line = f".param {words[1]} = {parameters[words[1]]}"
+            set_here.append(words[1])
         body.append(line)
+    for name in parameters or {}:
+        if set_here.count(name) != 1:
+            raise DataError(f"{path}: .param {name} is set {set_here.count(name)} times, not once")
     return lines[0], "\n".join(body) + "\n"
 
 
@@ -94,13 +104,13 @@ def figures(log):
     return found
 
 
-def run_deck(path, work, header, netlist):
+def run_deck(path, work, header, netlist, parameters=None):
     """Runs a bench deck through the corner's header and netlist in the folder work.
 
     Returns the deck's figures and its run time, or raises with the log's
     first error.
     """
-    title, body = deck_body(path)
+    title, body = deck_body(path, parameters)
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     deck = work / "run.sp"
@@ -146,6 +156,7 @@ class Corner:
             self.netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
             self.temp = float(environ["SIGNOFF_TEMP"])
             self.vdd = float(environ["SIGNOFF_VDD"])
+            self.process = environ["SIGNOFF_PROCESS"]
             self.name = environ.get("SIGNOFF_CORNER", "")
         except KeyError as error:
             raise DataError(f"no {error.args[0]} in the environment: run under signoff") from None

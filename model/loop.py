@@ -84,6 +84,12 @@ class LoopParameters:
         return self.cs1 / self.ci1
 
     @property
+    def a1_loaded(self):
+        """a1 as the first integrator sums it at its finite gain (see transfer())."""
+        parasitic = self.cp_top + self.c_island
+        return self.cs1 / (self.ci1 * (1 + 1 / self.gain1) + (parasitic + self.cs1) / self.gain1)
+
+    @property
     def band(self):
         return self.rate / (2 * self.osr)
 

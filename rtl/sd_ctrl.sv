@@ -19,13 +19,31 @@ module sd_ctrl (
     localparam int RESET_CYCLES = 16;
 
     // ---------------------------------------------------------------------------
+    // Clock of the reset path
+    // ---------------------------------------------------------------------------
+
+    // The synchroniser and the counter hold still once the integrators are
+    // released, so their clock is gated off then, which keeps their edges off
+    // the supply while the loop converts. The enable is latched while clk is
+    // low, so the gated clock only ever carries whole pulses.
+    logic hold_enable;
+    logic hold_clk;
+    logic released;
+
+    always_latch begin
+        if (!clk) hold_enable = ~released;
+    end
+
+    assign hold_clk = clk & hold_enable;
+
+    // ---------------------------------------------------------------------------
     // Reset synchroniser
     // ---------------------------------------------------------------------------
 
     logic [1:0] sync;
     logic       rst_sync_n;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge hold_clk or negedge rst_n) begin
         if (!rst_n) sync <= '0;
         else        sync <= {sync[0], 1'b1};
     end
@@ -40,9 +58,8 @@ module sd_ctrl (
     // rst_n, so a short pulse or a late clock still gives the whole hold time
     // that the switched-capacitor CMFB of the second OTA needs to settle.
     logic [3:0] count;
-    logic       released;
 
-    always_ff @(posedge clk or negedge rst_sync_n) begin
+    always_ff @(posedge hold_clk or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
             count    <= '0;
             released <= 1'b0;
