@@ -65,8 +65,9 @@ vinn      in         negative input
 refp      in         positive reference, 0.85 V
 refn      in         negative reference, 0.35 V
 clk       in         2.56 MHz clock
-rst_n     in         reset, active low; the integrators are held for 16
-                     running clock cycles after it rises
+rst_n     in         reset, active low; the integrators are held for 18
+                     rising clock edges after it rises (two in the
+                     synchroniser, sixteen counted)
 ibias     in         10 uA bias current
 dout      out        bitstream, 1 for a positive decision, registered on
                      the rising clock edge
@@ -402,8 +403,10 @@ SNDR (dB)          model.sndr_db                           81.86    81.71     83
 =================  ======================================  =======  ========  =========  =========
 
 The lowest SNDR, 81.71 dB at slow_hot, meets the 80 dB row with 1.7 dB to
-spare and misses the 86 dB stretch row, which the plan puts beyond this
-loop without chopping. Its four tone phases gave 83.11, 81.84, 81.07 and
+spare and misses the 86 dB stretch row. That row is out of reach for this
+loop with 2 pF, chopped or not: kT/C of 2 pF alone limits the SNDR to
+85.8 dB at 105 C and quantization alone to 84.8 to 85.2 dB, and chopping
+removes only the flicker line (about 0.7 dB). Its four tone phases gave 83.11, 81.84, 81.07 and
 80.84 dB. The spectrum of the first phase at slow_hot is below. The ideal
 loop gives 84.94 dB over the same four phases.
 

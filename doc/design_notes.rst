@@ -625,3 +625,48 @@ block simulations add 2.0 to 2.3 minutes and the model fault about
 2.5 minutes at the end. Listing mod_dc first gained 17 s. Not yet tried:
 trap integration, which ran the first cut's corners in 41 to 43 minutes but
 needs all four corners run to the end again.
+
+38. Event-driven idle logic and the step penalty
+================================================
+
+The long runs simulate the idle part of sd_ctrl (synchroniser, counter and
+their gates) as XSPICE primitives, written from the Yosys netlist by
+flow/json_to_mixed.py, while every cell that drives a pin of sd_ctrl, reads
+clk, q or p2d, or is a latch stays on kit transistors. Any XSPICE instance
+had cost nearly twice the accepted time points of the transistors. The
+cause is in ngspice itself: with an 'A' device anywhere in the circuit it
+lowers trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for
+xspice 'A' devices" in the log), and it does so over an .options trtol
+too, so every truncation-limited step shrinks. A five-line RC deck with a
+2.56 MHz pulse source gave 4513 accepted points alone and 5964 with one
+d_pullup on an open node, and exactly 5964 alone with trtol=1. The control
+variable xtrtol sets the value kept instead, and `set xtrtol=7` in
+mod_dc.sp gives the pulse deck its 4513 points back. The primitives
+integrate nothing, so the default tolerance serves them.
+
+The attempts, each a 40-cycle copy of mod_dc at typ on one thread beside
+three to five other simulations:
+
+=====================================================  ========  ====================
+Copy                                                   Time      Accepted points a
+                                                                 cycle
+=====================================================  ========  ====================
+sd_ctrl on transistors, bench clock a pulse source     321 s     616
+sd_ctrl on transistors, clock a smooth tanh of a sine  stopped   618, "timestep too
+with the same 1 ns edge, so that no source sets a                small" at 7.71 us,
+breakpoint                                                       a falling clock edge
+idle logic event-driven, pulse clock, xtrtol 7         190 s     618
+=====================================================  ========  ====================
+
+The smooth clock was meant to keep breakpoints, and with them the
+restarted steps, away from the converting cycles; it gained no points and
+stopped where the pulse source's breakpoint would have cut the order to
+one, so the bench keeps its pulse source. The event-driven copy converted
+the same 20 bits after release as the copy on transistors, with the release
+0.16 ns apart and y1 within 0.14 mV.
+
+For the bridges to see no edge while converting, the reset path now runs
+from a gated clock: the synchroniser and the counter take clk through a
+latch and an AND gate, enabled while int_rst is high, so their clock stops
+one cycle after the integrators are released. This also keeps seven
+flip-flops from switching on every cycle of the conversion.

@@ -78,6 +78,23 @@ set_output_delay -clock clk -max $switch_out_max \
 set_output_delay -clock clk -min 0.0 \
     [get_ports {dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b}]
 
+# ------------------------------------------------------------------------------
+# Releases before p1
+# ------------------------------------------------------------------------------
+# The DAC selects fall when p2d falls, and int_rst falls on the rising clock
+# once the count is done. Both must be over before p1 rises in the same
+# cycle, 4.41 ns after the rising clock at fast_cold (clk_edges), not by the
+# next rising clock, so these edges are checked against the launching edge
+# itself.
+
+set p1_rise_min 4.41
+
+set_output_delay -clock clk -max [expr {-$p1_rise_min}] -fall [get_ports {dac_hi dac_lo int_rst}]
+set_output_delay -clock clk -max [expr {-$p1_rise_min}] -rise [get_ports {dac_hi_b dac_lo_b int_rst_b}]
+set_multicycle_path -setup 0 -fall_from [get_ports p2d] -to [get_ports {dac_hi dac_hi_b dac_lo dac_lo_b}]
+set_multicycle_path -setup 0 -fall_to [get_ports int_rst]
+set_multicycle_path -setup 0 -rise_to [get_ports int_rst_b]
+
 set_load 0.029 [get_ports {dac_hi dac_lo}]
 set_load 0.036 [get_ports {dac_hi_b dac_lo_b}]
 set_load 0.082 [get_ports int_rst]

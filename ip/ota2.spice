@@ -17,7 +17,7 @@ xcmfb  outp outn vcmfb vcmo vbnref p1 p1b p2 p2b vdd vss ota2_cmfb
 
 * bias from ib2, all pmos sources at 0.25 uA/sq
 xmpd   ib2   ib2   vdd   vdd  sg13_lv_pmos w=40u l=1u   ng=8  $ ib2 diode, low Vdsat
-xmpt   tail  ib2   vdd   vdd  sg13_lv_pmos w=40u l=1u   ng=8  $ tail 10 uA, 12 V/us slew
+xmpt   tail  ib2   vdd   vdd  sg13_lv_pmos w=40u l=1u   ng=8  $ tail 10 uA, 5.1 to 6.5 V/us slew
 xmpb1  vbnref ib2  vdd   vdd  sg13_lv_pmos w=20u l=1u   ng=4  $ 5 uA to sink replica
 xmpb2  vbnc  ib2   vdd   vdd  sg13_lv_pmos w=20u l=1u   ng=4  $ 5 uA to nmos cascode gate
 
