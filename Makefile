@@ -73,21 +73,21 @@ signoff: all
 # ------------------------------------------------------------------------------
 # Whole-circuit runs outside CI
 # ------------------------------------------------------------------------------
-# Both read build/long_runs. The transfer runs its five inputs side by side,
-# so each corner takes five threads.
+# The transfer runs its five inputs side by side, so each corner takes five
+# threads.
 
 TRANSFER_CORNERS ?= typ,slow_cold
 
 transfer: all
 	@echo "DC transfer at $(TRANSFER_CORNERS): five inputs of 60 cycles after release,"
 	@echo "five threads a corner, about 20 minutes."
-	signoff sim flow/long_runs.toml transfer --corner $(TRANSFER_CORNERS) -j 2 --out build/long_runs
-	$(PYTHON) doc/plots.py transfer build/long_runs doc/transfer.png
+	signoff sim flow/long_runs.toml transfer --corner $(TRANSFER_CORNERS) -j 2 --out build/transfer
+	$(PYTHON) doc/plots.py transfer build/transfer doc/transfer.png
 
 typ-gates: all
 	@echo "mod_dc at typ with every kit cell of sd_ctrl on transistors, about 40 minutes"
-	@echo "on one thread. Figures in build/long_runs/spec/table.md."
-	signoff sim flow/long_runs.toml mod_dc_gates --corner typ --out build/long_runs
+	@echo "on one thread. Figures in build/typ_gates/spec/table.md."
+	signoff sim flow/long_runs.toml mod_dc_gates --corner typ --out build/typ_gates
 
 # ------------------------------------------------------------------------------
 # Crossings outside CI

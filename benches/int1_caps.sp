@@ -12,12 +12,14 @@ int1_caps: first-integrator capacitors and top-plate parasitic at 100 kHz
 * ------------------------------------------------------------------------------
 
 vdd   vdd   0     {vdd}
-vcm   vcmi  0     0.3
 vrp   refp  0     0.85
 vrn   refn  0     0.35
 
 * Every node that a capacitor reaches is held by a source at its operating
-* level, so each capacitance is read as the AC current of one source.
+* level, so each capacitance is read as the AC current of one source. The
+* outputs and summing nodes are set to vcmo and vcmi in the control section.
+* vcmi itself comes from the bias block and meets the network only through
+* open switches, which its 10 pF reservoir holds at 100 kHz.
 vip   vinp  0     dc 0.6 ac 0
 vin   vinn  0     dc 0.6 ac 0
 vop   outp  0     dc 0.6 ac 0
@@ -43,6 +45,21 @@ xnet  vinp vinn refp refn outp outn sump sumn vcmi
 +     p1 p1b p1d p1db p2 p2b dh dhb dl dlb rs rsb vdd 0 int1_net
 
 * ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+* The bias block comes after xnet, because mismatch is drawn in netlist order
+* and the capacitors' draws should not depend on the blocks around them.
+
+iib   vdd   ibias 10u
+rib   vdd   ibias 100meg
+xcib  ibias 0     cparasitic c=1p
+xbias ibias vcmo  vcmi  ib1   ib2   vdd   0     bias
+
+* ib1 and ib2 into the OTA bias diodes
+xmb1  ib1   ib1   vdd   vdd   sg13_lv_pmos w=25u l=0.5u ng=5
+xmb2  ib2   ib2   vdd   vdd   sg13_lv_pmos w=40u l=1u ng=8
+
+* ------------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------------
 * Ci1: outputs driven, switches open. Cs1: input switch and transfer switch
@@ -54,6 +71,15 @@ xnet  vinp vinn refp refn outp outn sump sumn vcmi
 .control
 set noaskquit
 let w = 2*pi*1e5
+
+* operating levels
+op
+let sum_level = v(vcmi)
+let out_level = v(vcmo)
+alter vsp dc = $&sum_level
+alter vsn dc = $&sum_level
+alter vop dc = $&out_level
+alter von dc = $&out_level
 
 alter vop acmag = 1
 ac lin 1 1e5 1e5

@@ -12,20 +12,11 @@ int1_loop: OTA1 differential loop gain in the first integrator, p1, p2 and reset
 
 vdd   vdd   0     {vdd}
 
-vcmi0 vcmi0 0     0.30
-rcmi  vcmi0 vcmi  2k
-xccmi vcmi  0     cap_cmim w=60u l=60u
-vcmo0 vcmo0 0     {vdd/2}
-rcmo  vcmo0 vcmo  2k
-xccmo vcmo  0     cap_cmim w=60u l=60u
-
-* bias pin sinks, cascode mirror output impedance
-ib1   ib1   0     10u
-rib1  ib1   0     20meg
-cib1  ib1   0     50f
-ib2   ib2   0     10u
-rib2  ib2   0     20meg
-cib2  ib2   0     50f
+* bench current with its source resistance and pad
+iib   vdd   ibias 10u
+rib   vdd   ibias 100meg
+xcib  ibias 0     cparasitic c=1p
+xbias ibias vcmo  vcmi  ib1   ib2   vdd   0     bias
 
 vrefp refp0 0     0.85
 rrefp refp0 refp  50

@@ -24,6 +24,7 @@ int1_reset first integrator reset and release
 * ------------------------------------------------------------------------------
 vsup vdd 0 {vdd}
 iib  vdd ibias 10u
+rib  vdd ibias 100meg
 * pad and source capacitance of the bias input
 xcib ibias 0 cparasitic c=1p
 xbias ibias vcmo vcmi ib1 ib2 vdd 0 bias

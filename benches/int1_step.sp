@@ -23,6 +23,7 @@ int1_step first integrator settling to a full-scale step
 * ------------------------------------------------------------------------------
 vsup vdd 0 {vdd}
 iib  vdd ibias 10u
+rib  vdd ibias 100meg
 * pad and source capacitance of the bias input
 xcib ibias 0 cparasitic c=1p
 xbias ibias vcmo vcmi ib1 ib2 vdd 0 bias

@@ -7,17 +7,10 @@ ota1_cm_loop: OTA1 common-mode loop margins in the first integrator, p1, p2 and 
 .include ../ip/integrator2.spice
 
 * ------------------------------------------------------------------------------
-* Supplies, references and bias
+* Supplies and references
 * ------------------------------------------------------------------------------
 
 vdd   vdd   0     {vdd}
-
-vcmi0 vcmi0 0     0.30
-rcmi  vcmi0 vcmi  2k
-xccmi vcmi  0     cap_cmim w=60u l=60u
-vcmo0 vcmo0 0     {vdd/2}
-rcmo  vcmo0 vcmo  2k
-xccmo vcmo  0     cap_cmim w=60u l=60u
 
 vrefp refp0 0     0.85
 rrefp refp0 refp  50
@@ -31,6 +24,26 @@ rinn  vinn0 vinn  10k
 
 xwrp  refp  0     cparasitic c=50f
 xwrn  refn  0     cparasitic c=50f
+
+* ------------------------------------------------------------------------------
+* Bias, a block for each copy
+* ------------------------------------------------------------------------------
+* Each copy below has a bias block of its own, which feeds vcmi, vcmo, ib1
+* and ib2 to its first and second integrator as in the product.
+
+iiba   vdd    ibiasa 10u
+riba   vdd    ibiasa 100meg
+xciba  ibiasa 0      cparasitic c=1p
+iibb   vdd    ibiasb 10u
+ribb   vdd    ibiasb 100meg
+xcibb  ibiasb 0      cparasitic c=1p
+iibc   vdd    ibiasc 10u
+ribc   vdd    ibiasc 100meg
+xcibc  ibiasc 0      cparasitic c=1p
+
+xbiasa ibiasa vcmoa  vcmia  ib1a   ib2a   vdd    0      bias
+xbiasb ibiasb vcmob  vcmib  ib1b   ib2b   vdd    0      bias
+xbiasc ibiasc vcmoc  vcmic  ib1c   ib2c   vdd    0      bias
 
 * ------------------------------------------------------------------------------
 * Static phases, set per state in the control section
@@ -62,13 +75,10 @@ vclk  clkc      0 0
 * sits between the resistive averager (vavgd, driver side) and the CMFB2
 * pair gates (vavgl).
 
-ib1a  ib1a  0     10u
-rib1a ib1a  0     20meg
-cib1a ib1a  0     50f
-xneta vinp vinn refp refn yap yan sap san vcmi
+xneta vinp vinn refp refn yap yan sap san vcmia
 +     p1 p1b p1d p1db p2 p2b dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
 +     int1_net
-xopa  sap   san   yap   yan   vcmo  ib1a  vdd   0     vc1o  vc1o  vavgd vavgl ota1_open
+xopa  sap   san   yap   yan   vcmoa ib1a  vdd   0     vc1o  vc1o  vavgd vavgl ota1_open
 vtp   vavgl vavgd dc 0 ac 1
 itp   0     vavgd dc 0 ac 0
 
@@ -78,13 +88,10 @@ itp   0     vavgd dc 0 ac 0
 * The probe sits between the CMFB1 output (vc1c) and the first-stage load
 * gates (vc1a).
 
-ib1b  ib1b  0     10u
-rib1b ib1b  0     20meg
-cib1b ib1b  0     50f
-xnetb vinp vinn refp refn ybp ybn sbp sbn vcmi
+xnetb vinp vinn refp refn ybp ybn sbp sbn vcmib
 +     p1 p1b p1d p1db p2 p2b dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
 +     int1_net
-xopb  sbp   sbn   ybp   ybn   vcmo  ib1b  vdd   0     vc1c  vc1a  vavgb vavgb ota1_open
+xopb  sbp   sbn   ybp   ybn   vcmob ib1b  vdd   0     vc1c  vc1a  vavgb vavgb ota1_open
 vt1   vc1a  vc1c  dc 0 ac 0
 it1   0     vc1c  dc 0 ac 0
 
@@ -92,10 +99,7 @@ it1   0     vc1c  dc 0 ac 0
 * Copy c: the whole integrator, to check that the split copies match it
 * ------------------------------------------------------------------------------
 
-ib1c  ib1c  0     10u
-rib1c ib1c  0     20meg
-cib1c ib1c  0     50f
-xintc vinp vinn refp refn ycp ycn vcmi vcmo ib1c
+xintc vinp vinn refp refn ycp ycn vcmic vcmoc ib1c
 +     p1 p1b p1d p1db p2 p2b dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
 +     integrator1
 
@@ -103,26 +107,17 @@ xintc vinp vinn refp refn ycp ycn vcmi vcmo ib1c
 * Next stages of each copy, with the top-level wire loads
 * ------------------------------------------------------------------------------
 
-ib2a  ib2a  0     10u
-rib2a ib2a  0     20meg
-cib2a ib2a  0     50f
-xint2a yap yan refp refn y2ap y2an vcmi vcmo ib2a
+xint2a yap yan refp refn y2ap y2an vcmia vcmoa ib2a
 +      p1 p1b p1d p1db p2 p2b p2d p2db dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
 +      integrator2
 xcmpa y2ap  y2an  clkc  qa    qba   vdd   0     comparator
 
-ib2b  ib2b  0     10u
-rib2b ib2b  0     20meg
-cib2b ib2b  0     50f
-xint2b ybp ybn refp refn y2bp y2bn vcmi vcmo ib2b
+xint2b ybp ybn refp refn y2bp y2bn vcmib vcmob ib2b
 +      p1 p1b p1d p1db p2 p2b p2d p2db dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
 +      integrator2
 xcmpb y2bp  y2bn  clkc  qb1   qbb   vdd   0     comparator
 
-ib2c  ib2c  0     10u
-rib2c ib2c  0     20meg
-cib2c ib2c  0     50f
-xint2c ycp ycn refp refn y2cp y2cn vcmi vcmo ib2c
+xint2c ycp ycn refp refn y2cp y2cn vcmic vcmoc ib2c
 +      p1 p1b p1d p1db p2 p2b p2d p2db dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
 +      integrator2
 xcmpc y2cp  y2cn  clkc  qc    qbc   vdd   0     comparator
@@ -151,24 +146,24 @@ xwqc  qc    0     cparasitic c=10f
 * operating point leaves no voltage across an inductor, so the check below
 * also catches a transient fallback.
 
-lsap  sap   vcmi  1T
-lsan  san   vcmi  1T
-lsbp  sbp   vcmi  1T
-lsbn  sbn   vcmi  1T
-lscp  xintc.sump vcmi 1T
-lscn  xintc.sumn vcmi 1T
+lsap  sap   vcmia 1T
+lsan  san   vcmia 1T
+lsbp  sbp   vcmib 1T
+lsbn  sbn   vcmib 1T
+lscp  xintc.sump vcmic 1T
+lscn  xintc.sumn vcmic 1T
 
-ls2ap xint2a.sump vcmi 1e15
-ls2an xint2a.sumn vcmi 1e15
-ls2bp xint2b.sump vcmi 1e15
-ls2bn xint2b.sumn vcmi 1e15
-ls2cp xint2c.sump vcmi 1e15
-ls2cn xint2c.sumn vcmi 1e15
-ecma  cmadc 0     vol='v(xint2a.xota.vbnref) + 0.5*(v(y2ap)+v(y2an)) - v(vcmo)'
+ls2ap xint2a.sump vcmia 1e15
+ls2an xint2a.sumn vcmia 1e15
+ls2bp xint2b.sump vcmib 1e15
+ls2bn xint2b.sumn vcmib 1e15
+ls2cp xint2c.sump vcmic 1e15
+ls2cn xint2c.sumn vcmic 1e15
+ecma  cmadc 0     vol='v(xint2a.xota.vbnref) + 0.5*(v(y2ap)+v(y2an)) - v(vcmoa)'
 lcma  cmadc xint2a.xota.vcmfb 1e15
-ecmb  cmbdc 0     vol='v(xint2b.xota.vbnref) + 0.5*(v(y2bp)+v(y2bn)) - v(vcmo)'
+ecmb  cmbdc 0     vol='v(xint2b.xota.vbnref) + 0.5*(v(y2bp)+v(y2bn)) - v(vcmob)'
 lcmb  cmbdc xint2b.xota.vcmfb 1e15
-ecmc  cmcdc 0     vol='v(xint2c.xota.vbnref) + 0.5*(v(y2cp)+v(y2cn)) - v(vcmo)'
+ecmc  cmcdc 0     vol='v(xint2c.xota.vbnref) + 0.5*(v(y2cp)+v(y2cn)) - v(vcmoc)'
 lcmc  cmcdc xint2c.xota.vcmfb 1e15
 
 .control
@@ -225,11 +220,11 @@ foreach state 2 1 0
 
   * operating point
   op
-  let e1 = max(max(abs(v(sap)-v(vcmi)), abs(v(san)-v(vcmi))), max(abs(v(sbp)-v(vcmi)), abs(v(sbn)-v(vcmi))))
-  let e2 = max(abs(v(xintc.sump)-v(vcmi)), abs(v(xintc.sumn)-v(vcmi)))
-  let e3 = max(max(abs(v(xint2a.sump)-v(vcmi)), abs(v(xint2a.sumn)-v(vcmi))), abs(v(xint2a.xota.vcmfb)-v(cmadc)))
-  let e4 = max(max(abs(v(xint2b.sump)-v(vcmi)), abs(v(xint2b.sumn)-v(vcmi))), abs(v(xint2b.xota.vcmfb)-v(cmbdc)))
-  let e5 = max(max(abs(v(xint2c.sump)-v(vcmi)), abs(v(xint2c.sumn)-v(vcmi))), abs(v(xint2c.xota.vcmfb)-v(cmcdc)))
+  let e1 = max(max(abs(v(sap)-v(vcmia)), abs(v(san)-v(vcmia))), max(abs(v(sbp)-v(vcmib)), abs(v(sbn)-v(vcmib))))
+  let e2 = max(abs(v(xintc.sump)-v(vcmic)), abs(v(xintc.sumn)-v(vcmic)))
+  let e3 = max(max(abs(v(xint2a.sump)-v(vcmia)), abs(v(xint2a.sumn)-v(vcmia))), abs(v(xint2a.xota.vcmfb)-v(cmadc)))
+  let e4 = max(max(abs(v(xint2b.sump)-v(vcmib)), abs(v(xint2b.sumn)-v(vcmib))), abs(v(xint2b.xota.vcmfb)-v(cmbdc)))
+  let e5 = max(max(abs(v(xint2c.sump)-v(vcmic)), abs(v(xint2c.sumn)-v(vcmic))), abs(v(xint2c.xota.vcmfb)-v(cmcdc)))
   let err = 1e3*max(max(max(e1, e2), max(e3, e4)), e5)
   let errs = max(err, $operr)
   set operr = "$&errs"

@@ -6,17 +6,24 @@ ota1_cm_swing: OTA1 output common mode at full differential swing
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
+* The whole cell and its open copy each have a bias block of their own.
 
-vdd   vdd   0     {vdd}
+vdd    vdd    0      {vdd}
 
-vcmo0 vcmo0 0     {vdd/2}
-rcmo  vcmo0 vcmo  2k
-xccmo vcmo  0     cap_cmim w=60u l=60u
+* bench currents with their source resistance and pad
+iib    vdd    ibias  10u
+rib    vdd    ibias  100meg
+xcib   ibias  0      cparasitic c=1p
+iibb   vdd    ibiasb 10u
+ribb   vdd    ibiasb 100meg
+xcibb  ibiasb 0      cparasitic c=1p
 
-* bias pin sink, cascode mirror output impedance
-ib1   ib1   0     10u
-rib1  ib1   0     20meg
-cib1  ib1   0     50f
+xbias  ibias  vcmo   vcmi   ib1    ib2    vdd    0      bias
+xbiasb ibiasb vcmob  vcmib  ib1b   ib2b   vdd    0      bias
+
+* ib2 into OTA2's bias diode
+xmb2   ib2    ib2    vdd    vdd    sg13_lv_pmos w=40u l=1u ng=8
+xmb2b  ib2b   ib2b   vdd    vdd    sg13_lv_pmos w=40u l=1u ng=8
 
 * ------------------------------------------------------------------------------
 * DC feedback with a forced output difference
@@ -49,9 +56,6 @@ xdut  inp   inn   op    on    vcmo  ib1   vdd  0    ota1
 * feedback. The probe sits between the resistive averager (vavgd) and the
 * CMFB2 pair gates (vavgl).
 
-ib1b  ib1b  0     10u
-rib1b ib1b  0     20meg
-cib1b ib1b  0     50f
 rfpb  opb   innb  1meg
 rgpb  innb  footp 1meg
 rfnb  onb   inpb  1meg
@@ -62,7 +66,7 @@ xcinb onb   lnb   cap_cmim w=73u l=73u
 xcsnb lnb   0     cap_cmim w=36.5u l=36.5u
 rlpb  lpb   0     1T
 rlnb  lnb   0     1T
-xopen inpb  innb  opb   onb   vcmo  ib1b  vdd   0    vc1b  vc1b  vavgd vavgl ota1_open
+xopen inpb  innb  opb   onb   vcmob ib1b  vdd   0    vc1b  vc1b  vavgd vavgl ota1_open
 vtp   vavgl vavgd dc 0 ac 0
 itp   0     vavgd dc 0 ac 0
 

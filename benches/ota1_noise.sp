@@ -6,23 +6,25 @@ ota1_noise: OTA1 input-referred noise
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
+* The bias block's own noise reaches OTA1 through vcmo and ib1 and is kept.
 
 vdd   vdd   0     {vdd}
 
-vcmo0 vcmo0 0     {vdd/2}
-rcmo  vcmo0 vcmo  2k
-xccmo vcmo  0     cap_cmim w=60u l=60u
+* bench current with its source resistance and pad
+iib   vdd   ibias 10u
+rib   vdd   ibias 100meg
+xcib  ibias 0     cparasitic c=1p
+xbias ibias vcmo  vcmi  ib1   ib2   vdd   0     bias
 
-* bias pin sink, cascode mirror output impedance
-ib1   ib1   0     10u
-rib1  ib1   0     20meg
-cib1  ib1   0     50f
+* ib2 into OTA2's bias diode
+xmb2  ib2   ib2   vdd   vdd   sg13_lv_pmos w=40u l=1u ng=8
 
 * ------------------------------------------------------------------------------
 * DC feedback, AC open loop
 * ------------------------------------------------------------------------------
 * A 1:2 divider from each output to the opposite input closes the loop at DC
-* and puts the input common mode at vcmo/2 (0.27 to 0.33 V over the corners).
+* and puts the input common mode at vcmo/2 (0.27 to 0.33 V over the corners,
+* against 0.28 to 0.31 V of vcmi).
 * The 1 GH chokes open the loop above 1 Hz and keep the divider's noise
 * out. The 1 F couplers bring in the test signal, referred to vacp.
 

@@ -4,19 +4,10 @@ ota1_offset: OTA1 input offset in a closed DC loop
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Supplies and bias
+* Supply
 * ------------------------------------------------------------------------------
 
 vdd   vdd   0     {vdd}
-
-vcmo0 vcmo0 0     {vdd/2}
-rcmo  vcmo0 vcmo  2k
-xccmo vcmo  0     cap_cmim w=60u l=60u
-
-* bias pin sink, cascode mirror output impedance
-ib1   ib1   0     10u
-rib1  ib1   0     20meg
-cib1  ib1   0     50f
 
 * ------------------------------------------------------------------------------
 * DC feedback
@@ -40,6 +31,21 @@ rlp   lp    0     1T
 rln   ln    0     1T
 
 xdut  inp   inn   op   on   vcmo ib1 vdd 0 ota1
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+* The bias block comes after xdut, because mismatch is drawn in netlist order
+* and OTA1's draws should not depend on the blocks around it. The bias block
+* draws its own mismatch as well.
+
+iib   vdd   ibias 10u
+rib   vdd   ibias 100meg
+xcib  ibias 0     cparasitic c=1p
+xbias ibias vcmo  vcmi  ib1   ib2   vdd   0     bias
+
+* ib2 into OTA2's bias diode
+xmb2  ib2   ib2   vdd   vdd   sg13_lv_pmos w=40u l=1u ng=8
 
 .control
 set noaskquit

@@ -6,23 +6,39 @@ ota1_op: OTA1 operating point, saturation margin, gain and bandwidth
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
+* Each OTA1 copy below has a bias block of its own, as in the product. The
+* bias blocks run from vddb, so that i(vdd) is OTA1's supply current alone.
 
-vdd   vdd   0     {vdd}
+vdd    vdd    0      {vdd}
+vddb   vddb   0      {vdd}
 
-vcmo0 vcmo0 0     {vdd/2}
-rcmo  vcmo0 vcmo  2k
-xccmo vcmo  0     cap_cmim w=60u l=60u
+* bench currents with their source resistance and pad
+iib    vddb   ibias  10u
+rib    vddb   ibias  100meg
+xcib   ibias  0      cparasitic c=1p
+iibq   vddb   ibiasq 10u
+ribq   vddb   ibiasq 100meg
+xcibq  ibiasq 0      cparasitic c=1p
+iibs   vddb   ibiass 10u
+ribs   vddb   ibiass 100meg
+xcibs  ibiass 0      cparasitic c=1p
 
-* bias pin sink, cascode mirror output impedance
-ib1   ib1   0     10u
-rib1  ib1   0     20meg
-cib1  ib1   0     50f
+* xdut, the operating-point copy and the slew copy
+xbias  ibias  vcmo   vcmi   ib1    ib2    vddb   0      bias
+xbiasq ibiasq vcmoq  vcmiq  ibq    ib2q   vddb   0      bias
+xbiass ibiass vcmos  vcmis  ibs    ib2s   vddb   0      bias
+
+* ib2 into OTA2's bias diode
+xmb2   ib2    ib2    vddb   vddb   sg13_lv_pmos w=40u l=1u ng=8
+xmb2q  ib2q   ib2q   vddb   vddb   sg13_lv_pmos w=40u l=1u ng=8
+xmb2s  ib2s   ib2s   vddb   vddb   sg13_lv_pmos w=40u l=1u ng=8
 
 * ------------------------------------------------------------------------------
 * DC feedback, AC open loop
 * ------------------------------------------------------------------------------
 * A 1:2 divider from each output to the opposite input closes the loop at DC
-* and puts the input common mode at vcmo/2 (0.27 to 0.33 V over the corners).
+* and puts the input common mode at vcmo/2 (0.27 to 0.33 V over the corners,
+* against 0.28 to 0.31 V of vcmi).
 * The 1 GH chokes open the loop above 1 Hz, and the 1 F couplers bring in the
 * differential test signal.
 
@@ -57,9 +73,6 @@ xdut  inp   inn   op   on   vcmo ib1 vdd 0 ota1
 * the ota1 top. It has the DC feedback and load of xdut and no AC input.
 
 vddq  vddq  0     {vdd}
-ibq   ibq   0     10u
-ribq  ibq   0     20meg
-cibq  ibq   0     50f
 rfpq  opq   innq  1meg
 rgpq  innq  0     1meg
 rfnq  onq   inpq  1meg
@@ -70,7 +83,7 @@ xcinq onq   lnq   cap_cmim w=73u l=73u
 xcsnq lnq   0     cap_cmim w=36.5u l=36.5u
 rlpq  lpq   0     1T
 rlnq  lnq   0     1T
-xamp  inpq  innq  opq  onq  vcmo ibq vc1 x1p x1n vrep vavg vavg vddq 0 ota1_amp
+xamp  inpq  innq  opq  onq  vcmoq ibq vc1 x1p x1n vrep vavg vavg vddq 0 ota1_amp
 xcmfb x1p   x1n   vrep vc1  ibq  vddq 0  ota1_cmfb1
 
 * ------------------------------------------------------------------------------
@@ -84,9 +97,6 @@ xcmfb x1p   x1n   vrep vc1  ibq  vddq 0  ota1_cmfb1
 * Slew is taken over 20% to 80% of the transition.
 
 vdds  vdds  0     {vdd}
-ibs   ibs   0     10u
-ribs  ibs   0     20meg
-cibs  ibs   0     50f
 vfps  fps   0     pulse(-0.2 0.2 100n 1n 1n 1u 2u)
 vfns  fns   0     pulse(0.2 -0.2 100n 1n 1n 1u 2u)
 rfps  ops   inns  1meg
@@ -103,7 +113,7 @@ xcins ons   lns   cap_cmim w=73u l=73u
 xcsns lns   0     cap_cmim w=36.5u l=36.5u
 rlps  lps   0     1T
 rlns  lns   0     1T
-xslew inps  inns  ops  ons  vcmo ibs vdds 0 ota1
+xslew inps  inns  ops  ons  vcmos ibs vdds 0 ota1
 
 .control
 set noaskquit
@@ -134,7 +144,8 @@ let vcmin = (v(inp)+v(inn))/2
 set sat = $&sat
 set iq = $&iq
 set supply = $&supply
-echo "input common mode: $&vcmin V"
+let vcmib = v(vcmi)
+echo "input common mode: $&vcmin V, bias vcmi $&vcmib V"
 echo "output cm error: $&cmout mV"
 echo "first-stage cm error: $&x1cm mV"
 
