@@ -670,3 +670,24 @@ from a gated clock: the synchroniser and the counter take clk through a
 latch and an AND gate, enabled while int_rst is high, so their clock stops
 one cycle after the integrators are released. This also keeps seven
 flip-flops from switching on every cycle of the conversion.
+
+39. SNDR known answers against mutations
+========================================
+
+A mutation run of the SNDR and sinc2-mean code had 13 of 48 mutations pass
+the tests: the known answers used in-band tones only, and the bitstream
+check accepted anything from 83 to 87 dB. The tests now pin closed-form
+answers to 0.01 or 0.02 dB on a shaped out-of-band spectrum rising like a
+second-order noise transfer function from one bin past the band edge, on
+equal tones either side of the band edge, on tones right beside the signal's
+lobe (which weigh the noise under the lobe), on a tone half a bin off, on
+the window's sidelobe floor, on a start-up offset, and on the model's tone
+phases. The window shares they use are typed into the tests, not taken from
+the code. In a run of 66 mutations (window type, lobe width, noise under
+the lobe, band edge, non-coherent tone, spectrum scaling, checks and the
+sinc2 mean), 41 survived the old tests and 3 survive the new ones, all
+equivalent: counting the band from bin 0 and doubling bin 0 change nothing
+because the window-weighted mean leaves bin 0 empty, and normalising the
+sinc2 weights by the square of their peak equals normalising by their sum.
+The ideal bitstream's 84.353 dB is a regression figure of the noise-free
+loop, not a closed form.

@@ -232,3 +232,135 @@ now.
        simulations and the model before the transistor deck and stops on
        the first failure; the model bench runs the same chain.
 
+
+2. Review of the met design and of the later steps
+==================================================
+
+With every row met, the landed design was read again from its netlists,
+benches, extraction, model, logic and pending list (R21 to R32), and the
+steps beyond the specification were read once (R33 to R37). The table gives
+each finding and whether it is covered now or by a later step; "later"
+means the design has not been changed for it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - At ss, -40 C, 1.08 V the input transmission gate is nearly off
+       between 0.5 and 0.6 V, and Cs1 misses the input by up to 12 mV at
+       the p1 fall, which bends the DC transfer by millivolts.
+     - high
+     - Later: a boosted or bootstrapped input switch, its residue spread
+       held at every corner and crossing.
+     - Measured now by the DC transfer (make transfer) at typ and
+       slow_cold, datasheet section 9; the residue row comes with the
+       switch.
+   * - R22
+     - Rz is a fixed rppd while 1/gm2 moves about twice over PVT;
+       ota1_pm is 57.1 deg at ff, 105 C, 1.08 V.
+     - high
+     - Later: a zero that tracks 1/gm2, and a CI row at that crossing.
+     - Not yet covered.
+   * - R23
+     - No transistor run covers the swing of a -6 dBFS tone.
+     - medium
+     - int1_step from y1 = +-0.34 V (later); DC runs at +-0.6 FS.
+     - The DC transfer reaches +-0.6 FS now; the int1_step cases come
+       later.
+   * - R24
+     - Ideal elements stand in for the IP's blocks in several benches.
+     - high
+     - Each block driven by its real neighbours.
+     - int2_step, int2_loop, ota2_cm_loop, comp_delay, comp_offset,
+       clk_edges and the OTA1 and first-integrator benches, read again
+       (design notes, section 39). ota1_drawn_loop keeps its 1 ohm
+       switches until tgate is drawn.
+   * - R25
+     - vcmi tracks neither the PMOS threshold nor the tail's headroom.
+     - medium
+     - Later: vcmi from a replica of the input pair and its tail.
+     - Not yet covered.
+   * - R26
+     - The saturation rows count diode-connected devices and check the
+       others only at zero output.
+     - low
+     - Later: diodes left out, +-0.34 V swing cases added.
+     - Not yet covered.
+   * - R27
+     - The drawn OTA1 is twice the area it needs, its wiring is not
+       mirrored, its guard ring is open at the corners, and merge_fingers
+       sums junctions by position.
+     - medium
+     - Later: the redraw.
+     - Not yet covered.
+   * - R28
+     - The documents put 86 dB beyond this loop only without chopping.
+     - medium
+     - 86 dB is out of reach for this loop with 2 pF, chopped or not.
+     - Datasheet section 9, README section 6 and signoff/pending.
+   * - R29
+     - 13 of 48 mutations of the SNDR and mean code passed the tests.
+     - medium
+     - A known answer on shaped out-of-band noise.
+     - tests/test_model_sndr.py; the mutations run again, with the
+       survivors in the design notes, section 40.
+   * - R30
+     - The DAC select and int_rst releases were timed against the next
+       rising clock instead of the p1 rise.
+     - medium
+     - Both timed to the p1 rise of the same cycle, 4.41 ns after the
+       clock.
+     - flow/sd_ctrl.sdc, logic_flow (row logic_setup); the slow-Liberty
+       pending row gives the cold cells.
+   * - R31
+     - make model failed on a fresh machine for want of matplotlib.
+     - medium
+     - requirements.txt lists every package the project imports.
+     - make model in a clean clone with an empty HOME (README section 3).
+   * - R32
+     - On two cores the four mod_dc corners alone took over two hours.
+     - high
+     - The idle logic event-driven, ngspice's trtol kept at 7, CI held to
+       about 200 core-minutes.
+     - mod_dc at the four corners and the CI time in the README section 5
+       (design notes, section 38).
+   * - R33
+     - Choppers at OTA1's outputs would pull the summing nodes 0.25 V down
+       on every cycle.
+     - high
+     - Later, in the chopped mode: the first stage chopped only.
+     - Not yet covered.
+   * - R34
+     - A 200-cycle sinc2 mean resolves 1e-4 FS only while the bitstreams
+       agree.
+     - high
+     - The estimate u = Vref mean(v) + (y1(N) - y1(0))/(a1 N).
+     - measure/estimate.py with tests/test_estimate.py; mod_dc prints it;
+       the mixed and all-transistor runs compared on it (datasheet
+       section 9).
+   * - R35
+     - Even an ideal input switch leaves a linear residue behind the
+       source, and a boosted switch can exceed the device model's limits.
+     - high
+     - Later: the residue spread judged, the boost bounded.
+     - Not yet covered.
+   * - R36
+     - A chop toggle or any cell that acts on every cycle behind a bridge
+       would slow the run and stand as an ideal delay.
+     - high
+     - Only logic that holds still while converting is event-driven.
+     - flow/json_to_mixed.py keeps every cell that drives a pin, reads
+       clk, q or p2d, or is a latch on transistors; no fifth 222-cycle run
+       in CI.
+   * - R37
+     - The chopped-mode SNDR goal and the offset bench as first planned
+       could not be met or read.
+     - high
+     - Later, in the chopped mode.
+     - Not yet covered.

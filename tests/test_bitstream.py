@@ -60,6 +60,11 @@ def test_settling_bits_mark_the_window_start():
     assert sinc2_mean(-bits, settle=8) == pytest.approx(-0.7448, abs=1e-3)
 
 
+def test_eight_settling_bits_by_default():
+    bits = np.concatenate([np.ones(8), ASYMMETRIC])
+    assert sinc2_mean(bits) == pytest.approx(0.7448, abs=1e-3)
+
+
 def test_window_is_triangular():
     weights = sinc2_window(7)
     assert list(weights) == [1, 2, 3, 4, 3, 2, 1]
@@ -73,6 +78,13 @@ def test_non_binary_stream_fails():
 def test_too_short_stream_fails():
     with pytest.raises(DataError):
         sinc2_mean(np.ones(9))
+
+
+def test_three_bits_after_settling_are_enough():
+    settling = np.ones(8)
+    assert sinc2_mean(np.concatenate([settling, [1, -1, -1]])) == -0.5
+    with pytest.raises(DataError):
+        sinc2_mean(np.concatenate([settling, [1, -1]]))
 
 
 # ------------------------------------------------------------------------------

@@ -9,7 +9,7 @@ import pytest
 
 from measure.bitstream import DataError
 from model.loop import LoopParameters, simulate
-from measure.sndr import LOBE, band_powers, power_spectrum, read_bitstream, sndr_db
+from measure.sndr import LOBE, PHASES, band_powers, power_spectrum, read_bitstream, sndr_db
 from model.tones import tone
 
 POINTS = 2 ** 16
@@ -96,6 +96,116 @@ def test_tone_too_close_to_dc_or_the_band_edge_fails():
 
 
 # ------------------------------------------------------------------------------
+# Shaped noise, the lobe and the band edge
+# ------------------------------------------------------------------------------
+
+# A coherent tone leaves 1/ENBW of its power in its own bin and the rest evenly
+# on its two sides. The 7-term Blackman-Harris window has an ENBW of 2.63191 bins.
+OWN_SHARE = 1 / 2.63191
+SIDE_SHARE = (1 - OWN_SHARE) / 2
+
+
+def db(ratio):
+    return 10 * math.log10(ratio)
+
+
+def comb_power(amplitude):
+    return len(COMB) * amplitude ** 2 / 2
+
+
+def shaped_noise(power, first_bin, spacing=13, seed=7):
+    """Coherent tones rising as a second-order noise transfer function, and the first tone's power.
+
+    The tones run from first_bin to Nyquist, spaced clear of each other's
+    lobes, and hold the given power in all.
+    """
+    # shape of the NTF
+    bins = np.arange(first_bin, POINTS // 2, spacing)
+    amplitudes = (2 * np.sin(math.pi * bins / POINTS)) ** 2
+    amplitudes *= math.sqrt(power / np.sum(amplitudes ** 2 / 2))
+
+    # sines by inverse FFT
+    phases = np.random.default_rng(seed).uniform(0, 2 * math.pi, bins.size)
+    spectrum = np.zeros(POINTS // 2 + 1, dtype=complex)
+    spectrum[bins] = amplitudes * np.exp(1j * (phases - math.pi / 2)) * POINTS / 2
+    return np.fft.irfft(spectrum, POINTS), amplitudes[0] ** 2 / 2
+
+
+def test_shaped_noise_above_the_band_adds_only_its_lower_tail():
+    # The first shaped tone sits one bin past the band edge, so the six bins of
+    # its lobe below it fall in band and the rest of the half power stays out.
+    shaped, first_power = shaped_noise(0.5, BAND + 1)
+    signal = sine(0.5, TONE) + comb(1e-6) + shaped
+    expected = db(0.125 / (comb_power(1e-6) + SIDE_SHARE * first_power))
+    assert sndr_db(signal, TONE, BAND) == pytest.approx(expected, abs=0.02)
+
+
+def test_equal_tones_across_the_band_edge_put_one_in_band():
+    # Tones in the last bin of the band and the first past it, in quadrature so
+    # that their lobes add in power, are mirror images about the edge: exactly
+    # one tone's power falls in band, whatever the window.
+    edge = sine(1e-4, BAND, 0.3) + sine(1e-4, BAND + 1, 0.3 + math.pi / 2)
+    signal = sine(0.5, TONE) + comb(1e-5) + edge
+    expected = db(0.125 / (comb_power(1e-5) + 1e-4 ** 2 / 2))
+    assert sndr_db(signal, TONE, BAND) == pytest.approx(expected, abs=0.02)
+
+
+def test_tones_right_beside_the_lobe_count_again_under_it():
+    # Tones seven bins either side, in quadrature with the signal so that the
+    # overlapping lobes add in power, put their own bin and their outer side in
+    # the side bins. The lobe's thirteen bins take the mean of the twelve side
+    # bins, so those count 25/12 times in all. Unequal tones show each side.
+    below, above = 1e-4, 0.5e-4
+    signal = (sine(0.5, TONE) + comb(1e-5) + sine(below, TONE - 7, 0.3 + math.pi / 2)
+              + sine(above, TONE + 7, 0.3 + math.pi / 2))
+    in_sides = (OWN_SHARE + SIDE_SHARE) * (below ** 2 + above ** 2) / 2
+    expected = db(0.125 / (comb_power(1e-5) + 25 / 12 * in_sides))
+    assert sndr_db(signal, TONE, BAND) == pytest.approx(expected, abs=0.02)
+
+
+def test_tone_half_a_bin_off_is_measured_whole():
+    # A tone half a bin off leaks 120 dB down outside the lobe of either bin
+    # beside it, so it measures as if it were coherent.
+    signal = sine(0.5, TONE + 0.5) + comb(1e-5)
+    expected = db(0.125 / comb_power(1e-5))
+    for tone_bin in (TONE, TONE + 1):
+        assert sndr_db(signal, tone_bin, BAND) == pytest.approx(expected, abs=0.01)
+
+
+def test_window_sidelobes_are_170_db_down():
+    power = power_spectrum(sine(1.0, TONE + 0.5))
+    far = np.abs(np.arange(power.size) - (TONE + 0.5)) > 10
+    assert power[far].max() < 1e-17 * 0.5
+
+
+def test_start_up_offset_is_windowed_out():
+    # The first samples, where the loop starts, fall where the window is near
+    # zero. A plain mean would spread their offset over the record as a DC lobe.
+    signal = sine(0.5, TONE) + comb(1e-5) + 0.5 * (TIME < 256)
+    expected = db(0.125 / comb_power(1e-5))
+    assert sndr_db(signal, TONE, BAND) == pytest.approx(expected, abs=0.01)
+
+
+def test_tone_in_the_lowest_bins_is_noise_in_full():
+    # A tone at bin 1 spreads over bins 0 to 7, and the weighted mean empties
+    # bin 0, so every bin of its spectrum is in band and counts as noise.
+    low = sine(1e-4, 1, 0.0)
+    expected = db(0.125 / power_spectrum(low).sum())
+    assert sndr_db(sine(0.5, TONE) + low, TONE, BAND) == pytest.approx(expected, abs=0.01)
+
+
+def test_spectrum_of_coherent_tones_sums_to_their_power():
+    nyquist = 0.2 * (-1.0) ** TIME
+    signal = sine(0.3, 1000) + nyquist + 0.1
+    assert power_spectrum(signal).sum() == pytest.approx(0.3 ** 2 / 2 + 0.2 ** 2, rel=1e-9)
+
+
+def test_silent_record_fails():
+    with pytest.raises(DataError, match="no noise"):
+        sndr_db(np.zeros(POINTS), TONE, BAND)
+
+
+# ------------------------------------------------------------------------------
 # Bitstreams
 # ------------------------------------------------------------------------------
 
@@ -111,6 +221,17 @@ def test_sign_flip_keeps_the_sndr(bits):
 
 def test_ideal_bitstream_is_near_85_db(bits):
     assert 83 < sndr_db(bits, TONE, BAND) < 87
+
+
+def test_ideal_bitstream_keeps_its_sndr(bits):
+    # The ideal loop has no noise, so its bitstream and figure are fixed.
+    assert sndr_db(bits, TONE, BAND) == pytest.approx(84.353, abs=0.02)
+
+
+def test_model_tone_is_coherent():
+    for phase in PHASES:
+        tone_power, noise = band_powers(tone(phase), TONE, BAND)
+        assert noise < 1e-25 * tone_power
 
 
 # ------------------------------------------------------------------------------
