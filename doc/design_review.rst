@@ -279,7 +279,7 @@ means the design has not been changed for it yet.
      - Each block driven by its real neighbours.
      - int2_step, int2_loop, ota2_cm_loop, comp_delay, comp_offset,
        clk_edges and the OTA1 and first-integrator benches, read again
-       (design notes, section 39). ota1_drawn_loop keeps its 1 ohm
+       (design notes, section 40). ota1_drawn_loop keeps its 1 ohm
        switches until tgate is drawn.
    * - R25
      - vcmi tracks neither the PMOS threshold nor the tail's headroom.
@@ -309,7 +309,7 @@ means the design has not been changed for it yet.
      - medium
      - A known answer on shaped out-of-band noise.
      - tests/test_model_sndr.py; the mutations run again, with the
-       survivors in the design notes, section 40.
+       survivors in the design notes, section 39.
    * - R30
      - The DAC select and int_rst releases were timed against the next
        rising clock instead of the p1 rise.

@@ -154,19 +154,25 @@ def spectrum_plot(corner, out):
 # ------------------------------------------------------------------------------
 
 def transfer_plot(runs, out):
-    figure, axis = plt.subplots(figsize=(6.4, 3.8))
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
     for corner in ("typ", "slow_hot", "slow_cold", "fast_cold"):
         path = pathlib.Path(runs) / "spec" / "transfer" / corner / "transfer.txt"
         if not path.exists():
             continue
         table = np.loadtxt(path, skiprows=1)
-        inputs, errors = table[:, 0], table[:, 2]
-        axis.plot(inputs, errors * 0.5e6, marker="o", label=corner)
-    axis.axhline(0, color="k", linestyle=":")
-    axis.set_xlabel("input (FS)")
-    axis.set_ylabel("estimate - input (uV)")
-    axis.legend(fontsize=8)
-    axis.set_title("DC transfer, whole modulator, 60 cycles a point", fontsize=10)
+        inputs, estimates = table[:, 0], table[:, 1]
+        line = np.polyval(np.polyfit(inputs, estimates, 1), inputs)
+        top.plot(inputs, (estimates - inputs) * 0.5e6, marker="o", label=corner)
+        bottom.plot(inputs, (estimates - line) * 0.5e6, marker="o", label=corner)
+    bottom.axhspan(-50, 50, color="0.9", label="+-50 uV")
+    top.axhline(0, color="k", linestyle=":")
+    top.set_ylabel("estimate - input (uV)")
+    bottom.set_ylabel("after a straight line (uV)")
+    bottom.set_xlabel("input (FS)")
+    bottom.set_yscale("symlog", linthresh=100)
+    top.legend(fontsize=8)
+    bottom.legend(fontsize=8)
+    top.set_title("DC transfer, whole modulator, estimate over 60 cycles a point", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
