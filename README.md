@@ -149,8 +149,7 @@ It also needs ngspice with the IHP SG13G2 models and KLayout technology
 under `$PDK_ROOT`, KLayout, Magic and Netgen (which `signoff extract` runs),
 Yosys with read_slang, OpenROAD with the stock OpenROAD flow scripts at
 `$FLOW_HOME` (the logic_flow bench), Icarus Verilog, GNU make and Python 3
-with the packages in requirements.txt (numpy, pytest, klayout).
-doc/plots.py also needs matplotlib.
+with the packages in requirements.txt (numpy, pytest, klayout, matplotlib).
 
 ## 3. Use
 
@@ -171,8 +170,9 @@ Run the whole modulator on transistors at the typical corner:
     make typ
 
 `make typ` runs mod_dc: the same block simulations and the model's DC
-mean, then the 222-cycle transistor run, which takes about 50 minutes on
-one thread and prints nothing until it ends. It says so when it starts.
+mean, then the 222-cycle transistor run with the idle logic of sd_ctrl
+event-driven, which takes about 20 minutes on one thread and prints
+nothing until it ends. It says so when it starts.
 Its figures print at the end and stay in
 build/signoff/modulator.sim.mod_dc/spec/table.md, with the transistor
 run's ngspice log in
@@ -180,6 +180,20 @@ build/signoff/modulator.sim.mod_dc/spec/mod_dc/typ/transistors/run.log. A
 block bench gives a quick first look in about a minute, for example
 
     signoff sim signoff/modulator.toml int1_step --corner typ
+
+Run the DC transfer at typ and slow_cold, or at the corners given:
+
+    make transfer
+    make transfer TRANSFER_CORNERS=typ,slow_hot,slow_cold,fast_cold
+
+It runs the mod_dc deck at -0.6, -0.3, 0, +0.3 and +0.6 FS for 60 cycles
+after release, five runs side by side a corner, prints offset, gain error
+and the residual after a straight line in FS and uV, and draws
+doc/transfer.png. Its figures stay in build/transfer/spec/table.md. The same
+run with every kit cell of sd_ctrl on transistors, about 50 minutes at typ,
+is
+
+    make typ-gates
 
 Draw and extract OTA1:
 
@@ -216,10 +230,10 @@ The folders below hold the design and its verification.
 | ip/       | SPICE subcircuits, one block a file                   |
 | layout/   | OTA1 layout, finger merge, loop opening, kit rules    |
 | rtl/      | sd_ctrl in SystemVerilog and its testbench             |
-| flow/     | Yosys synthesis, netlist writer, OpenROAD flow of sd_ctrl |
+| flow/     | Yosys synthesis, netlist writers (kit cells and mixed view), OpenROAD flow of sd_ctrl, configurations outside CI |
 | benches/  | ngspice testbenches                                   |
-| model/    | behavioural model of the loop, model and mod_dc command benches |
-| measure/  | post-processing of the bench runs: bitstream, sinc2 mean, SNDR, settling |
+| model/    | behavioural model of the loop, model, mod_dc and transfer command benches |
+| measure/  | post-processing of the bench runs: bitstream, sinc2 mean, input estimate, transfer fit, SNDR, settling |
 | signoff/  | sign-off configuration, locked limits, pending list   |
 | tests/    | pytest tests, test cases and planted faults           |
 | doc/      | datasheet, design review table, design notes          |
