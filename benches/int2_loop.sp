@@ -3,6 +3,7 @@ int2_loop: OTA2 differential loop gain in the second integrator, p1, p2 and rese
 * int2_loop.sp        OTA2 phase margin in the product integrator network
 * ==============================================================================
 
+.include ../ip/integrator1.spice
 .include ../ip/integrator2.spice
 
 * ------------------------------------------------------------------------------
@@ -12,18 +13,19 @@ int2_loop: OTA2 differential loop gain in the second integrator, p1, p2 and rese
 vsup   vdd   0     {vdd}
 iref   vdd   ibias 10u
 xbias  ibias vcmo vcmi ib1 ib2 vdd 0 bias
-xld1   ib1   ib1   vdd   vdd  sg13_lv_pmos w=20u l=0.5u ng=4  $ OTA1 diode stand-in
 
 vrefp  refps 0     0.85
 rrefp  refps refp  50
 vrefn  refns 0     0.35
 rrefn  refns refn  50
 
-* first integrator outputs held at their common mode through an output resistance
-ey1p   y1ps  0     vcmo  0  1
-ry1p   y1ps  y1p   1k
-ey1n   y1ns  0     vcmo  0  1
-ry1n   y1ns  y1n   1k
+* input at its common mode through 10 kohm per side, with the pads
+vip    inps  0     0.6
+rip    inps  vinp  10k
+vin    inns  0     0.6
+rin    inns  vinn  10k
+xcip   vinp  0     cparasitic c=1p
+xcin   vinn  0     cparasitic c=1p
 
 * top-level wire loads of the modulator
 xwy1p  y1p   0     cparasitic c=30f
@@ -58,6 +60,14 @@ vrstb  int_rst_b 0 0
 vclk   clkc      0 0
 
 * ------------------------------------------------------------------------------
+* First integrator, the driver of y1
+* ------------------------------------------------------------------------------
+
+xint1  vinp vinn refp refn y1p y1n vcmi vcmo ib1
++      p1 p1b p1d p1db p2 p2b dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
++      integrator1
+
+* ------------------------------------------------------------------------------
 * Second integrator, broken between its network and OTA2
 * ------------------------------------------------------------------------------
 
@@ -79,15 +89,17 @@ xcmp   outp  outn  clkc  q     qb    vdd   0     comparator
 * ------------------------------------------------------------------------------
 * Bench-only DC paths
 * ------------------------------------------------------------------------------
-* The summing nodes and the CMFB node float in a static state. 1e15 H puts
-* the corner below 0.01 Hz on a few hundred fF. The CMFB node (reached by its
-* flattened name) is held at the switched loop's steady state,
-* vbnref + output common mode - vcmo. A converged operating point leaves no
-* voltage across an inductor, so the check below also catches a transient
-* fallback.
+* The summing nodes of both integrators and the CMFB node float in a static
+* state. 1e15 H puts the corner below 0.01 Hz on a few hundred fF. The CMFB
+* node (reached by its flattened name) is held at the switched loop's steady
+* state, vbnref + output common mode - vcmo. A converged operating point
+* leaves no voltage across an inductor, so the check below also catches a
+* transient fallback.
 
 lsp    fsp   vcmi  1e15
 lsn    fsn   vcmi  1e15
+lsp1   xint1.sump vcmi 1e15
+lsn1   xint1.sumn vcmi 1e15
 ecm    vcmfbdc 0   vol='v(xota.vbnref) + 0.5*(v(outp)+v(outn)) - v(vcmo)'
 lcm    vcmfbdc xota.vcmfb 1e15
 
@@ -99,6 +111,7 @@ op
 let vv = v(vdd)
 set vsup = "$&vv"
 set operr = 0
+set operr1 = 0
 
 * States: 2 is p2 with dac_hi, 1 is p1, 0 is reset held in p1.
 foreach state 2 1 0
@@ -146,6 +159,11 @@ foreach state 2 1 0
   let err = 1e3*max(max(abs(v(fsp)-v(vcmi)), abs(v(fsn)-v(vcmi))), abs(v(xota.vcmfb)-v(vcmfbdc)))
   let errs = max(err, $operr)
   set operr = "$&errs"
+  let err1 = 1e3*max(abs(v(xint1.sump)-v(vcmi)), abs(v(xint1.sumn)-v(vcmi)))
+  let errs1 = max(err1, $operr1)
+  set operr1 = "$&errs1"
+  let y1op = 1e3*(v(y1p)-v(y1n))
+  let y1cm = 1e3*(0.5*(v(y1p)+v(y1n)) - v(vcmo))
   let vsp = v(fsp)
   let vsn = v(fsn)
   let vop = v(outp)
@@ -157,6 +175,8 @@ foreach state 2 1 0
   echo "op_outn_{$name}_v = $&von"
   echo "op_error_{$name}_mv = $&err"
   echo "out_cm_{$name}_mv = $&ocm"
+  echo "op_y1_{$name}_mv = $&y1op"
+  echo "op_y1_cm_{$name}_mv = $&y1cm"
 
   * Tian double injection, voltage then current
   alter izp acmag=0
@@ -208,6 +228,7 @@ end
 * summary
 let pmmin = min(min($pm_p1, $pm_p2), $pm_reset)
 echo "op_error_mv = $operr"
+echo "op_int1_error_mv = $operr1"
 echo "pm_deg = $&pmmin"
 .endc
 .end

@@ -3,125 +3,191 @@ int2_step: integrator-2 coefficients a2 and b2 from charge steps
 * int2_step.sp        integrator-2 input and DAC weights
 * ==============================================================================
 
+.include ../ip/integrator1.spice
 .include ../ip/integrator2.spice
-.options reltol=1e-4 vntol=1e-7 method=gear
-
-.param tclk=390.625n
 
 * ------------------------------------------------------------------------------
-* Supplies, references and bias
+* Conditions
 * ------------------------------------------------------------------------------
-vsup   vdd   0     {vdd}
-iref   vdd   ibias 10u
-xbias  ibias vcmo vcmi ib1 ib2 vdd 0 bias
-xld1   ib1   ib1   vdd   vdd  sg13_lv_pmos w=20u l=0.5u ng=4  $ OTA1 diode stand-in
-
-vrefp  refps 0     0.85
-rrefp  refps refp  100
-vrefn  refns 0     0.35
-rrefn  refns refn  100
+.param period = 390.625n
+.param edge   = {period/4}
+.param tstop  = {26.5*period}
+.csparam period = {period}
+.csparam edge   = {edge}
+.csparam tstop  = {tstop}
 
 * ------------------------------------------------------------------------------
-* Clock phases, 1 ns edges through 100 ohm
+* Supply, bias and references
 * ------------------------------------------------------------------------------
-vp1    p1s   0     pulse(0 {vdd} 3.5n 1n 1n 189n {tclk})
-vp1b   p1bs  0     pulse({vdd} 0 3.5n 1n 1n 189n {tclk})
-vp1d   p1ds  0     pulse(0 {vdd} 3.5n 1n 1n 190.5n {tclk})
-vp1db  p1dbs 0     pulse({vdd} 0 3.5n 1n 1n 190.5n {tclk})
-vp2    p2s   0     pulse(0 {vdd} 199.5n 1n 1n 188n {tclk})
-vp2b   p2bs  0     pulse({vdd} 0 199.5n 1n 1n 188n {tclk})
-vp2d   p2ds  0     pulse(0 {vdd} 199.5n 1n 1n 189.5n {tclk})
-vp2db  p2dbs 0     pulse({vdd} 0 199.5n 1n 1n 189.5n {tclk})
-rp1    p1s   p1    100
-rp1b   p1bs  p1b   100
-rp1d   p1ds  p1d   100
-rp1db  p1dbs p1db  100
-rp2    p2s   p2    100
-rp2b   p2bs  p2b   100
-rp2d   p2ds  p2d   100
-rp2db  p2dbs p2db  100
+vsup   vdd      0        {vdd}
+iib    vdd      ibias    10u
+rib    vdd      ibias    100meg
+xcib   ibias    0        cparasitic c=1p
+xbias  ibias    vcmo     vcmi ib1 ib2 vdd 0 bias
+
+vrp    refp_src 0        0.85
+vrn    refn_src 0        0.35
+rrp    refp_src refp     50
+rrn    refn_src refn     50
 
 * ------------------------------------------------------------------------------
-* Stimulus
+* Clock and reset
 * ------------------------------------------------------------------------------
-* Reset for cycles 0 to 15, released on the p1 edge of cycle 16. Cycles 16 to
-* 19 hold y1 at 0 with q = 1, 0, 0, 1. Cycles 20 to 23 apply y1 = +0.2, +0.2,
-* -0.2, -0.2 V with q = 1, 0, 1, 0, so the DAC cancels in each pair.
-vrst   rsts  0     pwl(0 {vdd} '16*tclk+3.5n' {vdd} '16*tclk+4.5n' 0)
-vrstb  rstbs 0     pwl(0 0 '16*tclk+3.5n' 0 '16*tclk+4.5n' {vdd})
-rrst   rsts  int_rst   100
-rrstb  rstbs int_rst_b 100
-
-vq     qs    0     pwl(0 0
-+                      '16*tclk+100n' 0  '16*tclk+101n' 1
-+                      '17*tclk+100n' 1  '17*tclk+101n' 0
-+                      '19*tclk+100n' 0  '19*tclk+101n' 1
-+                      '21*tclk+100n' 1  '21*tclk+101n' 0
-+                      '22*tclk+100n' 0 '22*tclk+101n' 1
-+                      '23*tclk+100n' 1 '23*tclk+101n' 0)
-bdh    dhs   0     v='v(p2ds)*v(qs)'
-bdhb   dhbs  0     v='v(vdd) - v(p2ds)*v(qs)'
-bdl    dls   0     v='v(p2ds)*(1 - v(qs))'
-bdlb   dlbs  0     v='v(vdd) - v(p2ds)*(1 - v(qs))'
-rdh    dhs   dac_hi   100
-rdhb   dhbs  dac_hi_b 100
-rdl    dls   dac_lo   100
-rdlb   dlbs  dac_lo_b 100
-
-vy1    y1c   0     pwl(0 0
-+                      '20*tclk+1n' 0     '20*tclk+2n' 0.2
-+                      '22*tclk+1n' 0.2  '22*tclk+2n' -0.2
-+                      '24*tclk+1n' -0.2 '24*tclk+2n' 0)
-by1p   y1ps  0     v='v(vcmo) + 0.5*v(y1c)'
-by1n   y1ns  0     v='v(vcmo) - 0.5*v(y1c)'
-ry1p   y1ps  y1p   1k
-ry1n   y1ns  y1n   1k
+* int_rst comes from a kit flip-flop, as in sd_ctrl, whose input the bench
+* raises in cycle 15, so that the integrators are released on the p1 edge of
+* cycle 16, which is c0 below. rst_n clears the flip-flop from the start.
+vck    ck_src   0        pulse(0 {vdd} {edge} 1n 1n {period/2 - 1n} {period})
+rck    ck_src   clk      100
+vrs    rs_src   0        pwl(0 0 50n 0 51n {vdd})
+rrs    rs_src   rst_n    1k
+vrl    rl_src   0        pwl(0 0 {16*period} 0 {16*period+1n} {vdd})
+rrl    rl_src   release  1k
 
 * ------------------------------------------------------------------------------
-* Integrator 2 and comparator load
+* Input and decision, cycles c0 to c9
 * ------------------------------------------------------------------------------
-xint   y1p y1n refp refn outp outn vcmi vcmo ib2 p1 p1b p1d p1db p2 p2b p2d p2db
-+      dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0 integrator2
-ccmpp  outp  0     20f
-ccmpn  outn  0     20f
+* y1 moves by a1 (vin - 0.5 d) in each p2, with d = +1 for q = 1 and a1 = 0.25.
+* c0-c3   q = 1 0 0 1, vin = 0.5 d holds y1 at 0: b2
+* c4-c5   q = 1 0, vin = +0.5 +0.25: y1 to +0.1875
+* c6-c9   q = 0 1 1 0, y1 = +0.1875 +0.1875 -0.0625 -0.25: a2
+* The a2 sum weights c6 to c9 by +1 +1 -1 -1. The decision and the y2 that
+* each step starts from both sum to zero in it, so neither the DAC nor the
+* leak of OTA2's finite gain reaches a2.
+* The input for cycle k changes at k periods, in the middle of the previous
+* p2, and settles through 10 kohm and its pad before p1. The decision changes
+* 20 ns after the clock edge that opens p1, as the comparator's would.
+.param vcm = 0.6
+vip    inp_src  0        pwl(0            {vcm+0.25}
++                            {17*period}   {vcm+0.25}  {17*period+1n} {vcm-0.25}
++                            {19*period}   {vcm-0.25}  {19*period+1n} {vcm+0.25}
++                            {21*period}   {vcm+0.25}  {21*period+1n} {vcm+0.125}
++                            {22*period}   {vcm+0.125} {22*period+1n} {vcm-0.25}
++                            {24*period}   {vcm-0.25}  {24*period+1n} {vcm-0.125}
++                            {25*period}   {vcm-0.125} {25*period+1n} {vcm})
+vin    inn_src  0        pwl(0            {vcm-0.25}
++                            {17*period}   {vcm-0.25}  {17*period+1n} {vcm+0.25}
++                            {19*period}   {vcm+0.25}  {19*period+1n} {vcm-0.25}
++                            {21*period}   {vcm-0.25}  {21*period+1n} {vcm-0.125}
++                            {22*period}   {vcm-0.125} {22*period+1n} {vcm+0.25}
++                            {24*period}   {vcm+0.25}  {24*period+1n} {vcm+0.125}
++                            {25*period}   {vcm+0.125} {25*period+1n} {vcm})
+rip    inp_src  vinp     10k
+rin    inn_src  vinn     10k
+xcip   vinp     0        cparasitic c=1p
+xcin   vinn     0        cparasitic c=1p
+
+vq     q_src    0        pwl(0                    {vdd}
++                            {17*period+edge+20n} {vdd} {17*period+edge+21n} 0
++                            {19*period+edge+20n} 0     {19*period+edge+21n} {vdd}
++                            {21*period+edge+20n} {vdd} {21*period+edge+21n} 0
++                            {23*period+edge+20n} 0     {23*period+edge+21n} {vdd}
++                            {25*period+edge+20n} {vdd} {25*period+edge+21n} 0)
+rq     q_src    q        1k
+
+* ------------------------------------------------------------------------------
+* Loop blocks, as in the modulator, open at the comparator
+* ------------------------------------------------------------------------------
+* The comparator loads y2, but its decision goes nowhere: the bench's q is
+* gated into the DAC selects of both integrators by sd_ctrl's own kit cells.
+xclk   clk p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
+xint1  vinp vinn refp refn y1p y1n vcmi vcmo ib1
++      p1 p1b p1d p1db p2 p2b dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
++      integrator1
+xint2  y1p y1n refp refn y2p y2n vcmi vcmo ib2
++      p1 p1b p1d p1db p2 p2b p2d p2db dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
++      integrator2
+xcmp   y2p y2n p1 qcmp qcmpb vdd 0 comparator
+
+* DAC selects and integrator reset
+xdlo   dac_lo    q         p2d     vdd 0 sg13g2_nor2b_1
+xdlob  dac_lo_b  dac_lo            vdd 0 sg13g2_inv_1
+xdhi   dac_hi    q         p2d     vdd 0 sg13g2_and2_1
+xdhib  dac_hi_b  dac_hi            vdd 0 sg13g2_inv_1
+xrsb   int_rst_b clk       release rst_n vdd 0 sg13g2_dfrbpq_1
+xrs    int_rst   int_rst_b         vdd 0 sg13g2_inv_1
+
+* wire loads of the modulator
+xwy1p  y1p       0       cparasitic c=30f
+xwy1n  y1n       0       cparasitic c=30f
+xwy2p  y2p       0       cparasitic c=20f
+xwy2n  y2n       0       cparasitic c=20f
+xwrp   refp      0       cparasitic c=50f
+xwrn   refn      0       cparasitic c=50f
+xwq    qcmp      0       cparasitic c=10f
+xwdh   dac_hi    0       cparasitic c=20f
+xwdhb  dac_hi_b  0       cparasitic c=20f
+xwdl   dac_lo    0       cparasitic c=20f
+xwdlb  dac_lo_b  0       cparasitic c=20f
+xwir   int_rst   0       cparasitic c=20f
+xwirb  int_rst_b 0       cparasitic c=20f
+
+* Some internal nodes of the kit flip-flops carry no capacitance, and Newton
+* fails there at clock edges, so cshunt puts 1 fF on every node.
+.options method=gear reltol=1e-4 vntol=1e-7 itl4=100 cshunt=1e-15 klu
 
 .control
-* Start from zero with uic, because the sampling and CMFB nodes have no DC
-* path and an operating point would fall back to a transient one. The reset
-* cycles let bias and CMFB settle before the measured cycles.
-save v(outp) v(outn) v(y1p) v(y1n) v(xint.sump) v(xint.sumn) v(vcmi)
-tran 0.1n 9.4u 0 0.5n uic
-let y2 = v(outp) - v(outn)
+save v(y1p) v(y1n) v(y2p) v(y2n) v(xint2.sump) v(xint2.sumn) v(vcmi) v(p1) v(p2) v(int_rst) v(vdd)
+tran 0.1n $&tstop 0 2n
+let vh = v(vdd)[0]
+let half = 0.5*vh
+let high = 0.9*vh
 let y1 = v(y1p) - v(y1n)
-meas tran y2c15  find y2 at=6245.5n
-meas tran y2c16  find y2 at=6636.5n
-meas tran y2c17  find y2 at=7026.5n
-meas tran y2c18  find y2 at=7417.5n
-meas tran y2c19  find y2 at=7807.5n
-meas tran y2c20  find y2 at=8198.5n
-meas tran y2c21  find y2 at=8589.5n
-meas tran y2c22 find y2 at=8979.5n
-meas tran y2c23 find y2 at=9370.5n
-meas tran y1c20  find y1 at=8007.5n
-meas tran y1c21  find y1 at=8397.5n
-meas tran y1c22 find y1 at=8788.5n
-meas tran y1c23 find y1 at=9178.5n
-let step_c16_v = y2c16 - y2c15
-let step_c17_v = y2c17 - y2c16
-let step_c18_v = y2c18 - y2c17
-let step_c19_v = y2c19 - y2c18
-let b2 = (step_c17_v + step_c18_v - step_c16_v - step_c19_v)/(4*0.5)
-let a2 = ((y2c21 - y2c19) - (y2c23 - y2c21))/(y1c20 + y1c21 - y1c22 - y1c23)
-* settling of the largest step (cycle 21, +0.225 V) 150 ns into p2, and the
+let y2 = v(y2p) - v(y2n)
+
+* release in cycle 16; elsewhere this measure fails and voids the run
+let release_from = 16*period + edge
+let release_to = release_from + period/4
+meas tran t_release when v(int_rst)=$&half fall=1 from=$&release_from to=$&release_to
+
+* y1 as Cs2 samples it, at the p1 fall of each cycle (fall 17 is c0)
+meas tran y1c0 find y1 when v(p1)=$&half fall=17
+meas tran y1c1 find y1 when v(p1)=$&half fall=18
+meas tran y1c2 find y1 when v(p1)=$&half fall=19
+meas tran y1c3 find y1 when v(p1)=$&half fall=20
+meas tran y1c6 find y1 when v(p1)=$&half fall=23
+meas tran y1c7 find y1 when v(p1)=$&half fall=24
+meas tran y1c8 find y1 when v(p1)=$&half fall=25
+meas tran y1c9 find y1 when v(p1)=$&half fall=26
+
+* y2 as p2 starts to fall at the end of each cycle (fall 18 ends c0)
+meas tran y2rst find y2 when v(p2)=$&high fall=17
+meas tran y2c0  find y2 when v(p2)=$&high fall=18
+meas tran y2c1  find y2 when v(p2)=$&high fall=19
+meas tran y2c2  find y2 when v(p2)=$&high fall=20
+meas tran y2c3  find y2 when v(p2)=$&high fall=21
+meas tran y2c5  find y2 when v(p2)=$&high fall=23
+meas tran y2c6  find y2 when v(p2)=$&high fall=24
+meas tran y2c7  find y2 when v(p2)=$&high fall=25
+meas tran y2c8  find y2 when v(p2)=$&high fall=26
+meas tran y2c9  find y2 when v(p2)=$&high fall=27
+
+* steps and weights; b2 takes out with a2 what little y1 is left in c0-c3
+let step_c0_v = y2c0 - y2rst
+let step_c1_v = y2c1 - y2c0
+let step_c2_v = y2c2 - y2c1
+let step_c3_v = y2c3 - y2c2
+let step_c6_v = y2c6 - y2c5
+let a2 = ((y2c7 - y2c5) - (y2c9 - y2c7))/(y1c6 + y1c7 - y1c8 - y1c9)
+let y1_rest = y1c1 + y1c2 - y1c0 - y1c3
+let b2 = (step_c1_v + step_c2_v - step_c0_v - step_c3_v - a2*y1_rest)/(4*0.5)
+let y1_rest_mv = 1e3*y1_rest
+let release_ns = 1e9*t_release
+
+* settling of the largest step (c6, +0.22 V) 150 ns into p2
+meas tran t_p2_c6 when v(p2)=$&half rise=23
+let t_mid = t_p2_c6 + 150n
+meas tran y2mid find y2 at=$&t_mid
+let settle_150ns_pct = 100*abs(y2mid - y2c6)/abs(y2c6 - y2c5)
+
 * lowest summing node against vcmi over the measured cycles
-meas tran y2mid find y2 at=8553n
-let settle_150ns_pct = 100*abs(y2mid - y2c21)/abs(y2c21 - y2c20)
-let sumlow = v(xint.sump) - v(vcmi)
-let sumlown = v(xint.sumn) - v(vcmi)
-meas tran sum_p_min min sumlow from=6250n to=9400n
-meas tran sum_n_min min sumlown from=6250n to=9400n
+let sumlow = v(xint2.sump) - v(vcmi)
+let sumlown = v(xint2.sumn) - v(vcmi)
+meas tran sum_p_min min sumlow from=$&t_release to=$&tstop
+meas tran sum_n_min min sumlown from=$&t_release to=$&tstop
 let sum_min_mv = 1e3*min(sum_p_min, sum_n_min)
-print step_c16_v step_c17_v step_c18_v step_c19_v
+
+print release_ns y1_rest_mv
+print step_c0_v step_c1_v step_c2_v step_c3_v step_c6_v
 print settle_150ns_pct
 print sum_min_mv
 print a2

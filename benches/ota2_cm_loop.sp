@@ -3,36 +3,52 @@ ota2_cm_loop: OTA2 switched-capacitor common-mode loop gain, p1, p2 and reset st
 * ota2_cm_loop.sp     OTA2 common-mode loop phase margin
 * ==============================================================================
 
+.include ../ip/integrator1.spice
 .include ../ip/integrator2.spice
 
 * ------------------------------------------------------------------------------
-* Supplies, references and bias
+* Front end of one copy: bias, references, input and first integrator
 * ------------------------------------------------------------------------------
+* Each copy of the second integrator gets its own, so that both see the same
+* driver of y1 and the same bias.
 
-vsup   vdd   0     {vdd}
+.subckt ota2_cm_loop_front y1p y1n refp refn vcmi vcmo ib2
++ p1 p1b p1d p1db p2 p2b dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd vss
+
+* bias and references
 iref   vdd   ibias 10u
-xbias  ibias vcmo vcmi ib1 ib2 vdd 0 bias
+xbias  ibias vcmo vcmi ib1 ib2 vdd vss bias
 
-vrefp  refps 0     0.85
+vrefp  refps vss   0.85
 rrefp  refps refp  50
-vrefn  refns 0     0.35
+vrefn  refns vss   0.35
 rrefn  refns refn  50
 
-* first integrator outputs held at their common mode through an output resistance
-ey1p   y1ps  0     vcmo  0  1
-ry1p   y1ps  y1p   1k
-ey1n   y1ns  0     vcmo  0  1
-ry1n   y1ns  y1n   1k
+* input at its common mode through 10 kohm per side, with the pads
+vip    inps  vss   0.6
+rip    inps  vinp  10k
+vin    inns  vss   0.6
+rin    inns  vinn  10k
+xcip   vinp  vss   cparasitic c=1p
+xcin   vinn  vss   cparasitic c=1p
+
+* first integrator, the driver of y1
+xint1  vinp vinn refp refn y1p y1n vcmi vcmo ib1
++      p1 p1b p1d p1db p2 p2b dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd vss
++      integrator1
 
 * top-level wire loads of the modulator
-xwy1p  y1p   0     cparasitic c=30f
-xwy1n  y1n   0     cparasitic c=30f
-xwrp   refp  0     cparasitic c=50f
-xwrn   refn  0     cparasitic c=50f
+xwy1p  y1p   vss   cparasitic c=30f
+xwy1n  y1n   vss   cparasitic c=30f
+xwrp   refp  vss   cparasitic c=50f
+xwrn   refn  vss   cparasitic c=50f
+.ends ota2_cm_loop_front
 
 * ------------------------------------------------------------------------------
-* Static phases, set per state in the control section
+* Supply, and static phases set per state in the control section
 * ------------------------------------------------------------------------------
+
+vsup   vdd       0 {vdd}
 
 vp1    p1        0 0
 vp1b   p1b       0 0
@@ -60,6 +76,9 @@ vclk   clkc      0 0
 * between the CMFB capacitors (Cc with the bank that is connected) and the
 * gates of the folding sinks. The split copy is the cell's own two halves.
 
+xfront y1p y1n refp refn vcmi vcmo ib2 p1 p1b p1d p1db p2 p2b
++      dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
++      ota2_cm_loop_front
 xnet   y1p y1n refp refn outp outn sump sumn vcmi vcmo p1 p1b p1d p1db p2 p2b
 +      p2d p2db dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
 +      int2_net
@@ -77,10 +96,12 @@ iz     0     gcm   dc 0 ac 0
 * ------------------------------------------------------------------------------
 * The whole integrator in a second copy
 * ------------------------------------------------------------------------------
-* Its operating point must equal the split copy's. It takes its bias from
-* ib1, an identical sink, so that each copy gets its own 10 uA.
+* Its operating point must equal the split copy's.
 
-xintw  y1p y1n refp refn outpw outnw vcmi vcmo ib1 p1 p1b p1d p1db p2 p2b
+xfrontw y1pw y1nw refpw refnw vcmiw vcmow ib2w p1 p1b p1d p1db p2 p2b
++      dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
++      ota2_cm_loop_front
+xintw  y1pw y1nw refpw refnw outpw outnw vcmiw vcmow ib2w p1 p1b p1d p1db p2 p2b
 +      p2d p2db dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd 0
 +      integrator2
 xcmpw  outpw outnw clkc  qw    qbw   vdd   0     comparator
@@ -91,19 +112,23 @@ xwqw   qw    0     cparasitic c=10f
 * ------------------------------------------------------------------------------
 * Bench-only DC paths
 * ------------------------------------------------------------------------------
-* Summing nodes to vcmi and CMFB nodes to the switched loop's steady state
-* (vbnref + output common mode - vcmo), through 1e15 H, a corner below 0.01 Hz.
-* A converged operating point leaves no voltage across an inductor, so the
-* check below also catches a transient fallback.
+* Summing nodes of both integrators to vcmi and CMFB nodes to the switched
+* loop's steady state (vbnref + output common mode - vcmo), through 1e15 H, a
+* corner below 0.01 Hz. A converged operating point leaves no voltage across
+* an inductor, so the check below also catches a transient fallback.
 
 lsp    sump  vcmi  1e15
 lsn    sumn  vcmi  1e15
 ecm    cmdc  0     vol='v(vbnref) + 0.5*(v(outp)+v(outn)) - v(vcmo)'
 lcm    cmdc  fcm   1e15
-lspw   xintw.sump vcmi 1e15
-lsnw   xintw.sumn vcmi 1e15
-ecmw   cmdcw 0     vol='v(xintw.xota.vbnref) + 0.5*(v(outpw)+v(outnw)) - v(vcmo)'
+lsp1   xfront.xint1.sump vcmi 1e15
+lsn1   xfront.xint1.sumn vcmi 1e15
+lspw   xintw.sump vcmiw 1e15
+lsnw   xintw.sumn vcmiw 1e15
+ecmw   cmdcw 0     vol='v(xintw.xota.vbnref) + 0.5*(v(outpw)+v(outnw)) - v(vcmow)'
 lcmw   cmdcw xintw.xota.vcmfb 1e15
+lsp1w  xfrontw.xint1.sump vcmiw 1e15
+lsn1w  xfrontw.xint1.sumn vcmiw 1e15
 
 .control
 
@@ -159,8 +184,10 @@ foreach state 2 1 0
   * operating point
   op
   let e1 = max(max(abs(v(sump)-v(vcmi)), abs(v(sumn)-v(vcmi))), abs(v(fcm)-v(cmdc)))
-  let e2 = max(max(abs(v(xintw.sump)-v(vcmi)), abs(v(xintw.sumn)-v(vcmi))), abs(v(xintw.xota.vcmfb)-v(cmdcw)))
-  let err = 1e3*max(e1, e2)
+  let e2 = max(max(abs(v(xintw.sump)-v(vcmiw)), abs(v(xintw.sumn)-v(vcmiw))), abs(v(xintw.xota.vcmfb)-v(cmdcw)))
+  let e3 = max(abs(v(xfront.xint1.sump)-v(vcmi)), abs(v(xfront.xint1.sumn)-v(vcmi)))
+  let e4 = max(abs(v(xfrontw.xint1.sump)-v(vcmiw)), abs(v(xfrontw.xint1.sumn)-v(vcmiw)))
+  let err = 1e3*max(max(e1, e2), max(e3, e4))
   let errs = max(err, $operr)
   set operr = "$&errs"
   let split = 1e3*max(abs(v(outp)-v(outpw)), abs(v(outn)-v(outnw)))
