@@ -19,10 +19,6 @@ from model.loop import LoopParameters, dc_mean, simulate
 from model.noise import report_lines
 from model.tones import tone
 
-# Integrator-2 scale for its kT/C and summing-node parasitic. The loop itself
-# takes a2, b2 and beta2 as measured.
-CI2 = 1e-12
-
 DC_LEVEL    = 0.25
 DC_CYCLES   = 200
 DC_SETTLING = 8
@@ -75,17 +71,24 @@ def integrator1(caps, op, loop):
                 gbw1=crossing * 1e6 / beta, slew1=slew * 1e6)
 
 
-def integrator2(step, op, slew, loop):
-    a2, b2 = need(step, "int2_step", "a2", "b2")
+def integrator2(caps, op, slew, loop):
+    """Capacitors, gain, bandwidth and slew of the second integrator.
+
+    a2 and b2 are the capacitor ratios; the loop applies OTA2's finite gain
+    itself, so the charge-transfer figures of int2_step, which hold it
+    already, would count it twice.
+    """
+    ci2p, ci2n, a2, b2 = need(caps, "int2_caps", "ci2p_pf", "ci2n_pf", "a2", "b2")
+    ci2 = (ci2p + ci2n) / 2 * 1e-12
     (gain_db,) = need(op, "ota2_op", "gain_db")
     (rate,) = need(slew, "ota2_slew", "slew_vus")
     loop_db, crossing = need(loop, "int2_loop", "loop_gain_p2_db", "ugf_p2_mhz")
     beta = decibels(loop_db - gain_db)
-    parasitic = CI2 * (1 / beta - 1 - a2 - b2)
+    parasitic = ci2 * (1 / beta - 1 - a2 - b2)
     if not 0 < beta < 1 or parasitic < 0:
         raise DataError(f"integrator 2: beta {beta:.3f} from the loop and open-loop gains is more "
                         f"than its capacitors allow")
-    return dict(a2=a2, b2=b2, cs2=a2 * CI2, ci2=CI2, cp2=parasitic, gain2=decibels(gain_db),
+    return dict(a2=a2, b2=b2, cs2=a2 * ci2, ci2=ci2, cp2=parasitic, gain2=decibels(gain_db),
                 gbw2=crossing * 1e6 / beta, slew2=rate * 1e6)
 
 
@@ -102,7 +105,7 @@ def parameters(corner, noisy):
     The transistor run has no noise and no mismatch, so the comparison with it
     takes the loop without them.
     """
-    runs = [("clk_edges", False), ("int2_step", False), ("int1_caps", noisy), ("ota1_op", False),
+    runs = [("clk_edges", False), ("int2_caps", noisy), ("int1_caps", noisy), ("ota1_op", False),
             ("int1_loop", False), ("ota2_op", False), ("ota2_slew", False), ("int2_loop", False)]
     if noisy:
         runs[1:1] = [("comp_offset", True)]
@@ -112,7 +115,7 @@ def parameters(corner, noisy):
     values = dict(temperature=corner.temp, noise=noisy)
     values["t_settle"] = p2_width(found["clk_edges"], 1 / LoopParameters.rate)
     values.update(integrator1(found["int1_caps"], found["ota1_op"], found["int1_loop"]))
-    values.update(integrator2(found["int2_step"], found["ota2_op"], found["ota2_slew"], found["int2_loop"]))
+    values.update(integrator2(found["int2_caps"], found["ota2_op"], found["ota2_slew"], found["int2_loop"]))
     if noisy:
         values["vos1"] = need(found["ota1_offset"], "ota1_offset", "vos_mv")[0] * 1e-3
         values["vos_comp"] = need(found["comp_offset"], "comp_offset", "offset_mv")[0] * 1e-3

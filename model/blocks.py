@@ -18,11 +18,11 @@ ROOT = Path(__file__).resolve().parent.parent
 # wherever it is drawn.
 DECKS = {
     "int1_caps":   "benches/int1_caps.sp",
+    "int2_caps":   "benches/int2_caps.sp",
     "ota1_op":     "benches/ota1_op.sp",
     "int1_loop":   "benches/int1_loop.sp",
     "ota1_noise":  "benches/ota1_noise.sp",
     "ota1_offset": "benches/ota1_offset.sp",
-    "int2_step":   "benches/int2_step.sp",
     "ota2_op":     "benches/ota2_op.sp",
     "ota2_slew":   "benches/ota2_slew.sp",
     "int2_loop":   "benches/int2_loop.sp",

@@ -121,9 +121,9 @@ def test_integrator1_names_a_missing_figure():
 
 
 def test_integrator2_beta_from_the_loop_gain():
-    step, op = {"a2": 0.5, "b2": 0.25}, {"gain_db": 50.0}
+    caps, op = {"ci2p_pf": 1.0, "ci2n_pf": 1.0, "a2": 0.5, "b2": 0.25}, {"gain_db": 50.0}
     loop = {"loop_gain_p2_db": 50.0 + 20 * math.log10(0.5), "ugf_p2_mhz": 12.0}
-    found = integrator2(step, op, {"slew_vus": 5.0}, loop)
+    found = integrator2(caps, op, {"slew_vus": 5.0}, loop)
     assert found["gbw2"] == pytest.approx(24e6)
     assert found["slew2"] == pytest.approx(5e6)
     assert found["cp2"] == pytest.approx(0.25e-12)
@@ -133,7 +133,17 @@ def test_integrator2_beta_from_the_loop_gain():
 def test_integrator2_fails_when_beta_exceeds_its_capacitors():
     loop = {"loop_gain_p2_db": 50.0 + 20 * math.log10(0.8), "ugf_p2_mhz": 12.0}
     with pytest.raises(DataError, match="integrator 2"):
-        integrator2({"a2": 0.5, "b2": 0.25}, {"gain_db": 50.0}, {"slew_vus": 5.0}, loop)
+        integrator2({"ci2p_pf": 1.0, "ci2n_pf": 1.0, "a2": 0.5, "b2": 0.25}, {"gain_db": 50.0},
+                    {"slew_vus": 5.0}, loop)
+
+
+def test_integrator2_takes_its_scale_from_the_capacitors():
+    caps = {"ci2p_pf": 2.0, "ci2n_pf": 2.0, "a2": 0.5, "b2": 0.25}
+    loop = {"loop_gain_p2_db": 50.0 + 20 * math.log10(0.5), "ugf_p2_mhz": 12.0}
+    found = integrator2(caps, {"gain_db": 50.0}, {"slew_vus": 5.0}, loop)
+    assert found["ci2"] == pytest.approx(2e-12)
+    assert found["cs2"] == pytest.approx(1e-12)
+    assert found["cp2"] == pytest.approx(0.5e-12)
 
 
 def test_decibels():
