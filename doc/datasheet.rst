@@ -451,19 +451,28 @@ than half of the 0.01 FS row.
 
 sd_ctrl (rtl/sd_ctrl.sv) holds the reset synchroniser, the 16-cycle
 integrator reset counter, the DAC select gates and the output register.
-Yosys maps it to 23 kit cells for the transistor runs. flow/sd_ctrl_flow.sh
+The synchroniser and the counter run from a gated clock (a latch and an AND
+gate, enabled while int_rst is high), so seven flip-flops stop one cycle
+after the integrators are released and stay still while the loop
+converts. Yosys maps sd_ctrl to 26 kit cells for the transistor runs. flow/sd_ctrl_flow.sh
 runs it through the stock OpenROAD flow to a routed layout with the kit's
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty in one session and a
 5% derate on cell and net delays. The constraints (flow/sd_ctrl.sdc) take
 the 390.625 ns clock and input delays from the schematic runs of clk_edges
 and comp_delay: q changes 4.8 to 11.0 ns after the rising clock (p1 rise
 plus the comparator's decision), and p2d rises 5.5 to 11.0 ns after the
-falling one. The DAC selects must follow p2d within 20 ns.
+falling one. The DAC selects must follow p2d within 20 ns. When p2d falls
+they, and int_rst when the count ends, must be released before p1 rises in
+the same cycle, which it does 4.41 ns after the rising clock at fast_cold;
+those edges are checked against the launching clock edge itself.
 
-The routed block has 36 cells (8 flip-flops), 650 um^2 of cell area in a
-60 um core, no router violation, 19.28 ns of setup slack at the slow
-corner (p2d to dac_lo_b) and 0.125 ns of hold slack at the fast corner
-(the synchroniser), from the CI run of commit 0c5c8bd. The Icarus bench compares the RTL with
+The routed block has 49 cells (8 flip-flops and the clock gate's latch),
+780 um^2 of cell area in a 60 um core, no router violation, 0.44 ns of
+setup slack at the slow corner (p2d falling to dac_lo_b rising, against
+the p1 rise) and 0.127 ns of hold slack at the fast corner (the
+synchroniser), from a run of flow/sd_ctrl_flow.sh on commit 1cc25c7. The
+flow infers the clock-gating checks on the AND gate, met with 0.22 ns to
+spare. The Icarus bench compares the RTL with
 a reference model through resets between edges, a short rst_n pulse, a
 pulse during the reset hold, and resets with the clock stopped, and
 counts every unknown output after the first reset.
