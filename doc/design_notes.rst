@@ -691,3 +691,50 @@ because the window-weighted mean leaves bin 0 empty, and normalising the
 sinc2 weights by the square of their peak equals normalising by their sum.
 The ideal bitstream's 84.353 dB is a regression figure of the noise-free
 loop, not a closed form.
+
+40. Benches driven by their real neighbours
+===========================================
+
+The benches that fed a block from ideal sources now take the IP's own
+blocks around it. Rows that moved, worst corner before and after
+(`signoff sim` runs of the old and new decks):
+
+=====================  ====================  ====================
+Row                    Before                After
+=====================  ====================  ====================
+ota1_cmfb_pm (locked)  60.2 deg, slow_hot    63.5 deg, fast_cold
+ota1_offset (locked)   0.99 mV               1.12 mV
+int2_a2                0.4995 to 0.5006      0.4991 to 0.5004
+int2_kick              -112 mV, typ          -122 mV, fast_cold
+int2_settle            0.056 %, slow_cold    0.066 %, slow_cold
+ota2_cm_split          0.0003 mV             0.038 mV, typ
+=====================  ====================  ====================
+
+OTA1's benches take vcmi, vcmo and ib1 from the bias block, one block for
+each copy of OTA1 because a block has one ib1 sink. ota1_cmfb_pm rose
+because in reset the summing nodes now sit on the bias block's vcmi
+(25 kohm and 10 pF) instead of a stiff source shared by three copies, and
+OTA1's current-dependent figures fell by about 4% at slow_cold, where the
+real ib1 is 9.65 uA. Removing the ideal vcmo also removed a kit cap_cmim
+that took a mismatch draw ahead of OTA1, so the 30 offset samples are a new
+draw; a copy of the old deck with only that capacitor removed gives the
+same samples to 1.3 uV. The bias block is placed after the device under
+test so that later changes to it do not draw OTA1 again.
+
+int2_step runs the whole loop held open at the comparator: clkgen from the
+bench clock, the first integrator with the extracted OTA1, the second
+integrator, the comparator as its load, and the kit cells of sd_ctrl for
+the DAC selects and int_rst. Its first sequence held q = 1 while y2 fell
+from +0.25 to -0.25 V, and a2 read 0.1% low, because OTA2's finite-gain
+leak follows the y2 each step starts from; the cycles are now ordered so
+that both the decision and the starting y2 sum to zero in the a2 sum. With
+the whole sd_ctrl and a 0.5 ns maximum step it took 6.4 minutes a corner;
+a 2 ns step gave the same figures (1e-5 on a2 and b2), and the four kit
+cells of the DAC selects with one flip-flop for int_rst bring it to about
+2.6 minutes. ota2_cm_split rose because the split copy's differential
+output settles at DC only to the solver's tolerance through its 1e15 H
+paths; tighter tolerances moved it between 8 and 166 uV. The model now
+takes a2 and b2 from an AC capacitor bench (int2_caps), as it takes a1:
+the loop applies OTA2's finite gain itself, so the charge-transfer figures
+would count it twice, and the whole-loop int2_step would add minutes to
+every model and mod_dc run.
