@@ -420,31 +420,76 @@ longer fits. In a `signoff sim` run of a patched copy the model gave 79.58
 to 79.99 dB over the four corners, under the 80 dB row.
 
 mod_dc, the whole modulator on transistors, converts +0.25 FS for 200
-cycles after a 16-cycle reset. Its command first runs the block
-simulations that the model needs (without .noise) and the model itself, so
-that a failure there stops it within minutes, then the 222-cycle transistor
-run, and prints the model's sinc2 mean beside the transistors'. The model
-leaves out noise and mismatch here, as the transistor run does.
+cycles after the reset hold of 18 rising clock edges. Its command first
+runs the block simulations that the model needs (without .noise) and the
+model itself, so that a failure there stops it within minutes, then the
+222-cycle transistor run, and prints the model's sinc2 mean beside the
+transistors'. The model leaves out noise and mismatch here, as the
+transistor run does. In the transistor run the idle part of sd_ctrl (the
+synchroniser, the counter and their gates) is event-driven (section 10);
+every kit cell that switches while converting or drives an analog node
+stays on transistors.
 
-The table gives the run at each corner from the CI run of commit 0c5c8bd. The mean error is \|sinc2 mean - 0.25\|, the gap is
-\|model mean - transistor mean\|, and the peaks are the continuous maxima
-of the differential integrator outputs.
+mod_dc also prints the estimate of the input that the first integrator
+accounts for. Over N transfers y1 moves by a1 (N u - Vref sum(v)), so
 
-=========  ==========  ==========  ==========  =========  =========  =========  ========
-Corner     Sinc2 mean  Mean error  Model mean  Gap        int1 peak  int2 peak  Power
-=========  ==========  ==========  ==========  =========  =========  =========  ========
-typ        0.2502      0.0002 FS   0.2502      0.0000 FS  0.307 V    0.201 V    0.391 mW
-slow_hot   0.2498      0.0002 FS   0.2502      0.0004 FS  0.307 V    0.208 V    0.343 mW
-slow_cold  0.2459      0.0041 FS   0.2502      0.0043 FS  0.279 V    0.218 V    0.320 mW
-fast_cold  0.2502      0.0002 FS   0.2502      0.0000 FS  0.302 V    0.195 V    0.448 mW
-=========  ==========  ==========  ==========  =========  =========  =========  ========
+    u = Vref mean(v) + (y1(N) - y1(0)) / (a1 N)
 
-Without noise and mismatch, and with the same DC input, the model's sinc2
-mean equals the transistors' at typ and fast_cold to the printed digits.
-At slow_cold the transistors' mean is 0.0041 FS low, the largest gap, less
-than half of the 0.01 FS row.
+is exact for any bitstream, with y1 read at the end of p1 and a1 the
+first integrator's weight at OTA1's finite gain (int1_caps, ota1_op and
+int1_loop). A sinc2 mean of 200 cycles resolves the input only to about
+1e-4 FS, and two runs whose bitstreams part after the smallest difference
+give different means; 0.1 mV of y1 over 200 cycles is 2 uV at the input.
+
+CI_MOD_DC_TABLE
 
 .. image:: mod_dc.png
+
+The two views of sd_ctrl were compared at typ on the same block
+simulations, each a separate `signoff sim` run of commit 7f47b3c with 5 to
+13 other simulations on the 8 cores: mod_dc with the idle logic
+event-driven, and the same deck with every kit cell on transistors
+(`make typ-gates`).
+
+===========================  ===================  ====================
+Figure                       Idle logic           Every kit cell on
+                             event-driven         transistors
+===========================  ===================  ====================
+Sinc2 mean                   0.2502               0.2500
+Estimate                     0.2498634 FS         0.2498620 FS
+int1 peak                    0.307 V              0.307 V
+Power                        0.391 mW             0.391 mW
+Transistor run               20.6 min             49.1 min
+===========================  ===================  ====================
+
+The estimates agree to 1.4e-6 FS. The bitstreams part after release, so
+the sinc2 means differ by 0.0002 FS, the resolution of a 200-cycle mean.
+
+The DC transfer (`make transfer`) runs the same deck at five inputs from
+-0.6 to +0.6 FS, 60 cycles after release each, and takes each input's
+estimate. The offset is the estimate at 0 FS, the gain error the slope of
+the least-squares line less one, and the INL the residual after that line
+with the largest magnitude. The table gives the run of commit 3a21cba at
+typ and slow_cold, ten runs side by side on the 8 cores (about 19 minutes
+each); the other corners were not run.
+
+=========  ================  ==========  ==================  =========
+Corner     Offset            Gain error  INL                 At input
+=========  ================  ==========  ==================  =========
+typ        +7.5e-5 FS        -4.2e-4     +4.8e-5 FS (24 uV)  0 FS
+           (+38 uV)
+slow_cold  -7.8e-4 FS        -6.9e-3     +4.6e-3 FS          -0.3 FS
+           (-390 uV)                     (2276 uV)
+=========  ================  ==========  ==================  =========
+
+At typ the residual is within the 1e-4 FS (50 uV) goal. At slow_cold the
+error is S-shaped, +6.5e-3 FS at -0.3 FS and -6.5e-3 FS at +0.3 FS: the
+input transmission gate is nearly off near 0.6 V at ss, -40 C and 1.08 V,
+and Cs1 misses the input at the p1 fall by an amount that depends on the
+input (design review, R21). The switch is not yet repaired, and the goal
+is listed as transfer_inl in signoff/pending.
+
+.. image:: transfer.png
 
 10. Control block
 =================

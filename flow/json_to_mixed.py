@@ -44,6 +44,19 @@ GATES = {
     "xor2":  ("d_xor", ["A", "B"], "X"),
     "xnor2": ("d_xnor", ["A", "B"], "Y"),
 }
+# Compound cells as a few primitives, the cell's delay on the last one and
+# internal nodes named after the instance
+COMPOUNDS = {
+    "nand2b": [("d_inverter", ["A_N"], "a"), ("d_nand", ["a", "B"], "Y")],
+    "nand3b": [("d_inverter", ["A_N"], "a"), ("d_nand", ["a", "B", "C"], "Y")],
+    "nor2b":  [("d_inverter", ["B_N"], "b"), ("d_nor", ["A", "b"], "Y")],
+    "a21o":   [("d_and", ["A1", "A2"], "a"), ("d_or", ["a", "B1"], "X")],
+    "a21oi":  [("d_and", ["A1", "A2"], "a"), ("d_nor", ["a", "B1"], "Y")],
+    "o21ai":  [("d_or", ["A1", "A2"], "a"), ("d_nand", ["a", "B1"], "Y")],
+    "a22oi":  [("d_and", ["A1", "A2"], "a"), ("d_and", ["B1", "B2"], "b"), ("d_nor", ["a", "b"], "Y")],
+    "mux2":   [("d_inverter", ["S"], "s"), ("d_and", ["A0", "s"], "a"), ("d_and", ["A1", "S"], "b"),
+               ("d_or", ["a", "b"], "X")],
+}
 FLOPS = {"dfrbpq": "Q"}
 TIES = {"tiehi": ("d_pullup", "L_HI"), "tielo": ("d_pulldown", "L_LO")}
 
@@ -156,6 +169,18 @@ def event_lines(label, cell, digital):
         vector = " ".join(pins[pin] for pin in inputs)
         source = f"[{vector}]" if len(inputs) > 1 else vector
         return [f"a{label} {source} {pins[output]} logic_{base}"], {base: primitive}, {}
+    if base in COMPOUNDS:
+        steps = COMPOUNDS[base]
+        lines, primitives = [], {}
+        for index, (primitive, inputs, output) in enumerate(steps):
+            last = index == len(steps) - 1
+            nodes = [pins.get(pin, f"d_{label}_{pin}") for pin in inputs]
+            source = f"[{' '.join(nodes)}]" if len(nodes) > 1 else nodes[0]
+            target = pins[output] if last else f"d_{label}_{output}"
+            model = f"logic_{base}" if last else f"logic_{primitive[2:]}_inner"
+            lines.append(f"a{label}_{index} {source} {target} {model}")
+            primitives[base if last else f"{primitive[2:]}_inner"] = primitive
+        return lines, primitives, {}
     if base in FLOPS:
         clear = f"{pins['RESET_B']}_high"
         return ([f"a{label} {pins['D']} {pins['CLK']} logic_zero {clear} {pins[FLOPS[base]]} NULL "
@@ -173,7 +198,9 @@ def model_lines(primitives):
              ".model logic_clear d_inverter(rise_delay=1e-12 fall_delay=1e-12)",
              ".model logic_low   d_pulldown"]
     for base, primitive in sorted(primitives.items()):
-        if primitive == "d_dff":
+        if base.endswith("_inner"):
+            delays = "rise_delay=1e-12 fall_delay=1e-12"
+        elif primitive == "d_dff":
             delays = (f"clk_delay={{logic_{base}_rise}} reset_delay={{logic_{base}_fall}}"
                       f" set_delay={{logic_{base}_rise}}")
         elif primitive in ("d_pullup", "d_pulldown"):
