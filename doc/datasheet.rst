@@ -116,36 +116,36 @@ Row                                   Limit            Figure        Where      
 ====================================  ===============  ============  ============  ==============  ===================
 mod_mean_typ (locked)                 <= 0.02 FS       0.0002 FS     typ           mod_dc          extracted
 mod_mean (locked)                     <= 0.03 FS       0.0041 FS     slow_cold     mod_dc          extracted
-int1_swing (locked)                   <= 0.4 V         0.307 V       slow_hot      mod_dc          extracted
+int1_swing (locked)                   <= 0.4 V         0.311 V       slow_hot      mod_dc          extracted
 int2_swing (locked)                   <= 0.4 V         0.218 V       slow_cold     mod_dc          extracted
 power (locked)                        <= 1.2 mW        0.391 mW      typ           mod_dc          extracted
 model_agreement (locked)              <= 0.01 FS       0.0043 FS     slow_cold     mod_dc          model, extracted
-model_sndr (locked)                   >= 80 dB         81.71 dB      slow_hot      model           model
-model_sndr_stretch (stretch, missed)  >= 86 dB         81.71 dB      slow_hot      model           model
-int1_settle (locked)                  <= 180 ns        152.8 ns      slow_hot      int1_step       extracted
+model_sndr (locked)                   >= 80 dB         81.90 dB      slow_hot      model           model
+model_sndr_stretch (stretch, missed)  >= 86 dB         81.90 dB      slow_hot      model           model
+int1_settle (locked)                  <= 180 ns        152.7 ns      slow_hot      int1_step       extracted
 ota1_pm (locked)                      >= 55 deg        71.0 deg      slow_hot      int1_loop       extracted
-ota1_cmfb_pm (locked)                 >= 45 deg        60.2 deg      slow_hot      ota1_cm_loop    extracted
-ota1_offset (locked)                  <= 6 mV          0.99 mV       typ, 30       ota1_offset     extracted
+ota1_cmfb_pm (locked)                 >= 45 deg        63.5 deg      fast_cold     ota1_cm_loop    extracted
+ota1_offset (locked)                  <= 6 mV          1.12 mV       typ, 30       ota1_offset     extracted
 ota2_pm (locked)                      >= 55 deg        64.3 deg      slow_cold     int2_loop       schematic
 ota2_cmfb_pm (locked)                 >= 45 deg        67.7 deg      slow_hot      ota2_cm_loop    schematic
 logic_bench (locked)                  0 failures       0             RTL           logic_bench     RTL
 logic_reset (locked)                  0 unknown        0             RTL           logic_bench     RTL
 logic_route (locked)                  0 violations     0             routed        logic_flow      routed
-logic_setup (locked)                  >= 0 ns          19.28 ns      slow Liberty  logic_flow      routed
-logic_hold (locked)                   >= 0 ns          0.125 ns      fast Liberty  logic_flow      routed
-ota1_gbw                              18 to 22 MHz     21.3 MHz      typ           ota1_op         extracted
+logic_setup (locked)                  >= 0 ns          0.44 ns       slow Liberty  logic_flow      routed
+logic_hold (locked)                   >= 0 ns          0.127 ns      fast Liberty  logic_flow      routed
+ota1_gbw                              18 to 22 MHz     21.2 MHz      typ           ota1_op         extracted
 ota1_gain                             >= 60 dB         62.7 dB       slow_hot      ota1_op         extracted
-ota1_slew                             >= 10 V/us       11.7 V/us     slow_hot      ota1_op         extracted
-ota1_iq                               15.5 to 55.6 uA  26.4-28.6 uA  all           ota1_op         schematic
-ota1_supply                           <= 250 uA        236 uA        fast_cold     ota1_op         extracted
+ota1_slew                             >= 10 V/us       11.7 V/us     slow_cold     ota1_op         extracted
+ota1_iq                               15.5 to 55.6 uA  25.3-28.6 uA  all           ota1_op         schematic
+ota1_supply                           <= 250 uA        235 uA        fast_cold     ota1_op         extracted
 ota1_noise                            <= 11 nV/rtHz    10.8 nV/rtHz  slow_hot      ota1_noise      extracted
 ota1_flicker                          <= 90 nV/rtHz    80.1 nV/rtHz  slow_hot      ota1_noise      extracted
 ota1_cm_swing                         <= 20 mV         14.2 mV       fast_cold     ota1_cm_swing   extracted
 ota1_cm_swing_gain                    >= 20 dB         20.25 dB      slow_hot      ota1_cm_swing   extracted
-int1_reset_sum                        <= 10 mV         6.1 mV        slow_hot      int1_reset      schematic
+int1_reset_sum                        <= 10 mV         6.05 mV       slow_hot      int1_reset      schematic
 int1_sum_dip                          <= 0.2 V         0.126 V       typ           int1_step       extracted
 ota2_gain                             >= 48 dB         51.5 dB       slow_hot      ota2_op         schematic
-int2_b2                               0.245 to 0.255   0.2509        fast_cold     int2_step       schematic
+int2_b2                               0.245 to 0.255   0.2510        fast_cold     int2_step       extracted
 int2_cm_return                        +-10 mV          0.25 mV       slow_hot      int2_cm         schematic
 bias_vcmi                             0.25 to 0.35 V   0.281 V       fast_cold     bias_op         schematic
 comp_delay                            <= 20 ns         2.30 ns       slow_cold     comp_delay      schematic
@@ -153,14 +153,14 @@ comp_memory                           decided right    1             all        
 clk_nonoverlap                        >= 2 ns          2.84 ns       fast_cold     clk_edges       schematic
 ====================================  ===============  ============  ============  ==============  ===================
 
-Every figure comes from the whole CI run of commit 0c5c8bd (both
-configurations, in a clean clone); the separate `signoff sim` runs made
-while building the model, mod_dc and logic_flow benches gave the same
-figures.
+Every figure comes from the whole CI run of commit b5e6ce9 (both
+configurations, in a clean clone with an empty HOME). OTA1's benches take
+their bias from the bias block, and int2_step, int2_loop and ota2_cm_loop
+drive the second integrator from the first, with the extracted OTA1.
 
 The offset row is the larger side of \|mean\| + 3 sigma of 30 fixed-seed
-samples at typ, which also meets the 3 mV stretch row; a `signoff sim` run of the same 30
-samples at every corner gave at most 1.01 mV, at slow_hot. The noise figures are the
+samples at typ, which also meets the 3 mV stretch row. With the bias block
+in the bench the samples are a new draw (design notes, section 40). The noise figures are the
 thermal plateau and the density at 1 kHz of OTA1 alone from .noise, an
 estimate. The loop
 rows report the lowest margin of p1, p2 and reset on the product integrator
@@ -179,7 +179,7 @@ in p2 at the four corners are shown below.
 
 The model bench prints every in-band noise term, referred to the input for
 a -6 dBFS tone (signal power 31.25 mV^2), beside its budget line. The table
-gives them at the four corners from the CI run of commit 0c5c8bd. The OTA1 lines use the extracted OTA1's .noise
+gives them at the four corners from the CI run of commit b5e6ce9. The OTA1 lines use the extracted OTA1's .noise
 spectrum and are estimates, because ngspice has no periodic noise analysis.
 The budget lines add up to 3.125e-10 V^2, the binding 80 dB.
 
@@ -188,14 +188,14 @@ Source (V^2 in band)                                Budget      typ        slow_
 ==================================================  ==========  =========  =========  =========  =========
 Quantization, ideal loop, eight tone phases         1.12e-10    1.03e-10   1.03e-10   1.03e-10   1.03e-10
 kT/C, 4kT/Cs1 over OSR                              8.2e-11     6.46e-11   7.40e-11   4.56e-11   5.58e-11
-OTA1 thermal, en^2 (pi/2) beta GBW                  2.2e-11     1.04e-11   1.17e-11   1.06e-11   0.97e-11
+OTA1 thermal, en^2 (pi/2) beta GBW                  2.2e-11     1.04e-11   1.17e-11   1.01e-11   0.97e-11
 (1 + Cp_top/Cs1)^2 / OSR
 OTA1 flicker, 39 Hz to 10 kHz                       4.5e-11     2.54e-11   3.49e-11   2.07e-11   1.82e-11
-Integrator 2, comparator, settling and gain         1.5e-11     -1.33e-11  -0.72e-11  -1.35e-11  0.53e-11
+Integrator 2, comparator, settling and gain         1.5e-11     -1.88e-11  -0.45e-11  -0.01e-11  0.90e-11
 Margin                                              3.6e-11
-Sum                                                 3.125e-10   1.90e-10   2.17e-10   1.67e-10   1.92e-10
-SNDR from the sum                                   80.0 dB     82.15 dB   81.59 dB   82.73 dB   82.11 dB
-model.sndr_db, mean of four tone phases                         81.86 dB   81.71 dB   83.18 dB   82.38 dB
+Sum                                                 3.125e-10   1.85e-10   2.19e-10   1.80e-10   1.96e-10
+SNDR from the sum                                   80.0 dB     82.28 dB   81.54 dB   82.41 dB   82.03 dB
+model.sndr_db, mean of four tone phases                         82.51 dB   81.90 dB   82.91 dB   82.22 dB
 ==================================================  ==========  =========  =========  =========  =========
 
 The quantization line is the ideal loop's, the same at every corner. The
@@ -210,7 +210,7 @@ source less that of the ideal loop; both are deterministic quantization
 patterns, and the difference is below what eight phases resolve (about
 6e-12 V^2), so it comes out negative at three corners (design notes,
 section 34). SNDR from the sum and the simulated SNDR differ by up to
-0.45 dB, the scatter of four phases of 2^16 points. The flicker and offset
+0.5 dB, the scatter of four phases of 2^16 points. The flicker and offset
 lines would go with chopping the first integrator, which is not built.
 
 7. Changes in moving OTA1 to 1.2 V
@@ -374,7 +374,9 @@ spectrum between the lowest bin and 10 kHz.
 Every parameter comes from block simulations at the same corner, which the
 model bench (model/bench.py) runs through the corner's models and the
 netlist in use, so that the extracted OTA1 is simulated. The table gives
-them at the four corners from the CI run of commit 0c5c8bd; offsets and capacitors take one fixed mismatch draw.
+them at the four corners from the CI run of commit b5e6ce9; offsets and capacitors take one fixed mismatch draw. a2 and b2 are the
+capacitor ratios from an AC bench, because the loop applies OTA2's finite
+gain itself.
 
 =================  ======================================  =======  ========  =========  =========
 Parameter          Block simulation                        typ      slow_hot  slow_cold  fast_cold
@@ -382,32 +384,32 @@ Parameter          Block simulation                        typ      slow_hot  sl
 a1                 int1_caps, Cs1 over Ci1, both sides     0.2501   0.2501    0.2500     0.2501
 Cp_top (fF)        int1_caps, top plate with Cs1 driven    16.2     17.1      17.1       15.3
                    at both ends
-beta1              int1_loop p2 loop gain over ota1_op     0.528    0.571     0.558      0.490
+beta1              int1_loop p2 loop gain over ota1_op     0.526    0.575     0.556      0.484
                    gain at DC
 OTA1 gain (dB)     ota1_op                                 64.6     62.7      64.7       66.0
-OTA1 GBW (MHz)     int1_loop p2 crossing over beta1        20.9     14.1      29.2       32.2
-OTA1 slew (V/us)   ota1_op                                 13.4     11.7      12.2       14.6
-OTA1 en (nV/rtHz)  ota1_noise, thermal plateau             8.70     10.81     7.24       7.01
-OTA1 offset (mV)   ota1_offset, one mismatch draw          0.59     0.61      0.55       0.57
-a2, b2             int2_step                               0.500,   0.500,    0.500,     0.501,
-                                                           0.251    0.250     0.251      0.251
+OTA1 GBW (MHz)     int1_loop p2 crossing over beta1        21.0     14.0      27.0       32.5
+OTA1 slew (V/us)   ota1_op                                 13.3     11.7      11.7       14.5
+OTA1 en (nV/rtHz)  ota1_noise, thermal plateau             8.71     10.81     7.33       7.02
+OTA1 offset (mV)   ota1_offset, one mismatch draw          -0.38    -0.37     -0.40      -0.40
+a2, b2             int2_caps, Cs2 and Cd2 over Ci2         0.5017,  0.5016,   0.5014,    0.5018,
+                                                           0.2514   0.2513    0.2513     0.2515
 beta2              int2_loop p2 loop gain over ota2_op     0.506    0.514     0.509      0.493
                    gain
-OTA2 GBW (MHz)     int2_loop p2 crossing over beta2        25.2     18.9      38.7       34.6
+OTA2 GBW (MHz)     int2_loop p2 crossing over beta2        25.2     18.9      38.7       34.5
 OTA2 slew (V/us)   ota2_slew                               5.80     5.05      5.20       6.47
 Comparator         comp_offset, one mismatch draw, 1 mV    -3.5     -3.5      -2.5       -5.5
 offset (mV)        steps
 Transfer time      clk_edges, p2 high                      190.2    188.5     187.8      191.4
 (ns)
-SNDR (dB)          model.sndr_db                           81.86    81.71     83.18      82.38
+SNDR (dB)          model.sndr_db                           82.51    81.90     82.91      82.22
 =================  ======================================  =======  ========  =========  =========
 
-The lowest SNDR, 81.71 dB at slow_hot, meets the 80 dB row with 1.7 dB to
+The lowest SNDR, 81.90 dB at slow_hot, meets the 80 dB row with 1.9 dB to
 spare and misses the 86 dB stretch row. That row is out of reach for this
 loop with 2 pF, chopped or not: kT/C of 2 pF alone limits the SNDR to
 85.8 dB at 105 C and quantization alone to 84.8 to 85.2 dB, and chopping
-removes only the flicker line (about 0.7 dB). Its four tone phases gave 83.11, 81.84, 81.07 and
-80.84 dB. The spectrum of the first phase at slow_hot is below. The ideal
+removes only the flicker line (about 0.7 dB). Its four tone phases gave 82.68, 81.28, 81.61 and
+82.04 dB. The spectrum of the first phase at slow_hot is below. The ideal
 loop gives 84.94 dB over the same four phases.
 
 .. image:: model_spectrum.png
@@ -441,7 +443,25 @@ int1_loop). A sinc2 mean of 200 cycles resolves the input only to about
 1e-4 FS, and two runs whose bitstreams part after the smallest difference
 give different means; 0.1 mV of y1 over 200 cycles is 2 uV at the input.
 
-CI_MOD_DC_TABLE
+The table gives the run at each corner from the CI run of commit b5e6ce9.
+The mean error is \|sinc2 mean - 0.25\|, the gap is \|model mean -
+transistor mean\|, the estimate is the one above over the 200 cycles, and
+the peaks are the continuous maxima of the differential integrator outputs.
+The run time is the whole mod_dc command on one thread beside the short
+benches, about 1.3 minutes of block simulations and model included.
+
+=========  ==========  ==========  =========  =========  =========  =========  ========  =========
+Corner     Sinc2 mean  Mean error  Gap        Estimate   int1 peak  int2 peak  Power     Run time
+=========  ==========  ==========  =========  =========  =========  =========  ========  =========
+typ        0.2502      0.0002 FS   0.0000 FS  0.24986    0.307 V    0.204 V    0.391 mW  33.7 min
+slow_hot   0.2498      0.0002 FS   0.0004 FS  0.24962    0.311 V    0.205 V    0.343 mW  33.3 min
+slow_cold  0.2459      0.0041 FS   0.0043 FS  0.24566    0.279 V    0.218 V    0.320 mW  34.4 min
+fast_cold  0.2502      0.0002 FS   0.0000 FS  0.24992    0.302 V    0.194 V    0.447 mW  35.1 min
+=========  ==========  ==========  =========  =========  =========  =========  ========  =========
+
+The model's mean is 0.2502 at every corner. At slow_cold the transistors'
+mean and estimate are 0.0041 to 0.0043 FS low, the largest gap, less than
+half of the 0.01 FS row; the DC transfer below shows where it comes from.
 
 .. image:: mod_dc.png
 
