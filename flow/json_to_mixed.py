@@ -16,12 +16,11 @@ its corner.
 """
 
 import argparse
-import json
 import re
 import sys
 from pathlib import Path
 
-from json_to_spice import kit_port_orders, net_names, node
+from json_to_spice import net_names, node, read_design
 
 SUPPLY_PINS = {"VDD": "vdd", "VSS": "vss"}
 
@@ -285,14 +284,7 @@ def main():
                         help="input ports that switch on every cycle while converting")
     args = parser.parse_args()
 
-    with open(args.json) as handle:
-        design = json.load(handle)
-    if args.top not in design["modules"]:
-        raise SystemExit(f"module {args.top} not found in {args.json}")
-    orders = kit_port_orders(args.kit_spice)
-    if not orders:
-        raise SystemExit(f"no subcircuits found in {args.kit_spice}")
-    module = design["modules"][args.top]
+    module, orders = read_design(args.json, args.kit_spice, args.top)
 
     output = Path(args.output)
     with open(output, "w") as out:
