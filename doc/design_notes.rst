@@ -665,6 +665,15 @@ one, so the bench keeps its pulse source. The event-driven copy converted
 the same 20 bits after release as the copy on transistors, with the release
 0.16 ns apart and y1 within 0.14 mV.
 
+On the whole 222 cycles at typ, side by side with 5 to 13 other simulations,
+the transistor run took 20.6 minutes with the idle logic event-driven and
+49.1 minutes with every kit cell on transistors, and their input estimates
+agreed to 1.4e-6 FS. In the CI run of commit b5e6ce9 the four corners took
+32.2 to 33.9 minutes each, so the same deck ran a third slower there than
+beside more simulations the day before; the mod_dc minutes follow the CI
+run. Trap integration and a clock source without breakpoints were not
+tried on the mixed view.
+
 For the bridges to see no edge while converting, the reset path now runs
 from a gated clock: the synchroniser and the counter take clk through a
 latch and an AND gate, enabled while int_rst is high, so their clock stops
