@@ -671,8 +671,8 @@ the transistor run took 20.6 minutes with the idle logic event-driven and
 agreed to 1.4e-6 FS. In the CI run of commit b5e6ce9 the four corners took
 32.2 to 33.9 minutes each, so the same deck ran a third slower there than
 beside more simulations the day before; the mod_dc minutes follow the CI
-run. Trap integration and a clock source without breakpoints were not
-tried on the mixed view.
+run. Trap integration was not tried on the mixed view, and its run with
+the smooth clock was stopped unfinished once the trtol cause was found.
 
 For the bridges to see no edge while converting, the reset path now runs
 from a gated clock: the synchroniser and the counter take clk through a
