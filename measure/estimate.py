@@ -4,8 +4,8 @@
 
 import numpy as np
 
-from measure.bitstream import DataError, crossings, sample, to_bits
-from measure.post_dc import release_time
+from measure.bitstream import DataError, sample, to_bits
+from measure.post_dc import cycle_starts
 
 # y1 is read this long before the clock falls, at the end of p1
 P1_END = 2e-9
@@ -40,13 +40,7 @@ def run_estimate(wave, period, vdd, a1, vref, cycles):
     bits are read mid-cycle one cycle on.
     """
     time = wave["time"]
-    release = release_time(time, wave["v(xdut.int_rst)"], vdd)
-    rises = crossings(time, wave["v(clk)"], vdd / 2, rising=True)
-    rises = rises[rises > release - period / 4]
-    rises = rises[rises + period <= time[-1]]
-    if len(rises) < cycles + 1:
-        raise DataError(f"{max(len(rises) - 1, 0)} whole cycles after release, {cycles} needed")
-    rises = rises[:cycles + 1]
+    rises, _ = cycle_starts(wave, period, vdd, cycles + 1)
 
     y1 = wave["v(xdut.y1p)"] - wave["v(xdut.y1n)"]
     first, last = sample(time, y1, rises[[0, -1]] + period / 2 - P1_END)

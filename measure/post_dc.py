@@ -26,18 +26,25 @@ def release_time(time, reset, vdd):
     return float(falls[0])
 
 
-def measure(wave, info, vdd, cycles, settle):
-    time = wave["time"]
-    period = info["period_s"]
-    release = release_time(time, wave["v(xdut.int_rst)"], vdd)
+def cycle_starts(wave, period, vdd, count):
+    """Rising clock edges of the first count whole cycles after the release.
 
-    # clock edges after release
+    The first is the edge of the cycle in which the release falls.
+    """
+    time = wave["time"]
+    release = release_time(time, wave["v(xdut.int_rst)"], vdd)
     rises = crossings(time, wave["v(clk)"], vdd / 2, rising=True)
     rises = rises[rises > release - period / 4]
     whole = rises[rises + period <= time[-1]]
-    if len(whole) < cycles:
-        raise DataError(f"{len(whole)} whole cycles after release, {cycles} needed")
-    whole = whole[:cycles]
+    if len(whole) < count:
+        raise DataError(f"{len(whole)} whole cycles after release, {count} needed")
+    return whole[:count], release
+
+
+def measure(wave, info, vdd, cycles, settle):
+    time = wave["time"]
+    period = info["period_s"]
+    whole, release = cycle_starts(wave, period, vdd, cycles)
     end = whole[-1] + period
 
     # bitstream, dout taken mid-cycle
