@@ -3,10 +3,11 @@
 # ==============================================================================
 
 import math
+import types
 
 import pytest
 
-from model.bench import decibels, integrator1, integrator2, p2_width
+from model.bench import decibels, integrator1, integrator2, logic_netlist, p2_width
 from measure.bitstream import DataError
 from model.blocks import Corner, deck_body, figures, mismatch_header
 
@@ -48,6 +49,16 @@ def test_deck_body_drops_the_title_and_anchors_includes(tmp_path, monkeypatch):
     title, body = deck_body("benches/a.sp")
     assert title == "a: title"
     assert body.splitlines() == [f".include {tmp_path / 'ip' / 'x.spice'}", "v1 a 0 1"]
+
+
+def test_deck_body_sets_the_deck_parameters(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "a.sp").write_text("a: title\n.param infs = 0.25\n.param cycles  = 222\n")
+    monkeypatch.setattr("model.blocks.ROOT", tmp_path)
+    _, body = deck_body("benches/a.sp", {"infs": -0.6, "cycles": 82})
+    assert body.splitlines() == [".param infs = -0.6", ".param cycles = 82"]
+    with pytest.raises(DataError, match="tstop"):
+        deck_body("benches/a.sp", {"tstop": 1e-6})
 
 
 def test_deck_body_of_a_missing_deck_fails(tmp_path, monkeypatch):
@@ -157,3 +168,51 @@ def test_written_bitstream_reads_back(tmp_path):
     assert list(read_bitstream(tmp_path / "bits.txt")) == bits
     with pytest.raises(DataError):
         write_bitstream(tmp_path / "bad.txt", [1.0, 0.0])
+
+
+# ------------------------------------------------------------------------------
+# Logic views of the whole-circuit run
+# ------------------------------------------------------------------------------
+
+NETLIST = """.subckt sd_ctrl clk q vdd vss
+x1 q clk vdd vss sg13g2_inv_1
+.ends sd_ctrl
+.subckt sd_ctrl_mixed clk q vdd vss
+a1 [clk] [d_clk] logic_in
+.ends sd_ctrl_mixed
+.subckt other a b
+.ends other
+"""
+
+
+def view_corner(tmp_path, monkeypatch, text=NETLIST, process="ss"):
+    monkeypatch.setattr("model.bench.ROOT", tmp_path)
+    (tmp_path / "build" / "rtl").mkdir(parents=True)
+    (tmp_path / "build" / "rtl" / "sd_ctrl_mixed_slow.param").write_text(".param logic_threshold = 0.5\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    return types.SimpleNamespace(netlist=netlist, process=process)
+
+
+def test_mixed_view_takes_the_place_of_the_gates(tmp_path, monkeypatch):
+    corner = view_corner(tmp_path, monkeypatch)
+    text = logic_netlist(corner, "mixed", tmp_path / "run").read_text()
+    assert ".subckt sd_ctrl clk q vdd vss\na1 [clk] [d_clk] logic_in\n.ends sd_ctrl\n" in text
+    assert "sg13g2_inv_1" not in text and "sd_ctrl_mixed" not in text
+    assert ".subckt other a b" in text and text.endswith(".param logic_threshold = 0.5\n")
+
+
+def test_gates_view_is_the_netlist_as_it_is(tmp_path, monkeypatch):
+    corner = view_corner(tmp_path, monkeypatch)
+    assert logic_netlist(corner, "gates", tmp_path / "run") == corner.netlist
+
+
+@pytest.mark.parametrize("text, process, match", [
+    (NETLIST.replace("sd_ctrl_mixed", "sd_ctrl_other"), "ss", "single"),
+    (NETLIST, "tt", "sd_ctrl_mixed_typ.param"),
+    (NETLIST, "sf", "no Liberty corner"),
+])
+def test_mixed_view_without_its_parts_fails(tmp_path, monkeypatch, text, process, match):
+    corner = view_corner(tmp_path, monkeypatch, text, process)
+    with pytest.raises(DataError, match=match):
+        logic_netlist(corner, "mixed", tmp_path / "run")
