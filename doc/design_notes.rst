@@ -747,3 +747,16 @@ takes a2 and b2 from an AC capacitor bench (int2_caps), as it takes a1:
 the loop applies OTA2's finite gain itself, so the charge-transfer figures
 would count it twice, and the whole-loop int2_step would add minutes to
 every model and mod_dc run.
+
+41. Planted fault and the mixed-view writer
+===========================================
+
+The first CI run with the mixed view of sd_ctrl failed in the fault phase:
+the planted short-reset fault (a count of 15) synthesised to an
+sg13g2_nand2b_1, which flow/json_to_mixed.py had no event-driven form for,
+so the fault's build stopped before the logic bench could catch it. The
+writer now builds the kit's compound cells (inverted inputs, and-or,
+or-and and the multiplexer) from a few XSPICE primitives, with the cell's
+Liberty delay on the last one, and stops on any other cell by name. A test
+writes a small netlist with a compound cell, and the patched copy builds
+and fails the logic bench with 66 failures.

@@ -36,7 +36,8 @@ logic rows come from the control block's RTL and from its layout routed by
 the stock OpenROAD flow. Every figure below comes from the whole CI run of
 commit b5e6ce9 (`bash .ci/run` in a clean clone with an empty HOME, both
 configurations, 39.7 minutes on 8 cores) at the four sign-off corners
-unless the row names fewer.
+unless the row names fewer; the CI run of commit 2df32a6 gave the same
+figure for every row.
 Rows marked (schematic) read OTA1's schematic sub-blocks, because a bench
 cannot probe a device of the flat extraction. The common-mode loop benches
 break OTA1's two loops in ota1_open, the same extraction with both loops
@@ -280,8 +281,11 @@ short benches, and then the faults, two cores each. Its run of commit
 b5e6ce9 in a clean clone with an empty HOME took 39.7 minutes on 8 cores
 and 170 core-minutes of CPU time (user and system time of the whole
 process tree, from /usr/bin/time), of which the four mod_dc corners took
-about 136. On two cores the same work would take at least 85 minutes,
-within the 120 minutes that CI allows. .ci/run prints its wall time on its
+about 136. The run of commit 2df32a6, the same way and with the same
+figures, took 26.6 minutes (1598 s) on 8 cores and 122 core-minutes, with
+the mod_dc corners at 22.2 to 23.5 minutes: the same deck's time moves by
+half from one run to another on this machine. On two cores the slower run's
+work would take at least 85 minutes, within the 120 minutes that CI allows. .ci/run prints its wall time on its
 last line.
 
 ## 6. Open items
