@@ -144,7 +144,8 @@ def spectrum_plot(corner, out):
     axis.set_ylabel("power per bin (dBFS)")
     axis.set_ylim(-180, 0)
     snr = sndr_db(bits, TONE_BIN, band_bin)
-    axis.set_title(f"model at {corner}, -6 dBFS at 4.96 kHz, 2^16 points, SNDR {snr:.1f} dB", fontsize=10)
+    tone = TONE_BIN * rate / len(bits) / 1e3
+    axis.set_title(f"model at {corner}, -6 dBFS at {tone:.2f} kHz, 2^16 points, SNDR {snr:.1f} dB", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 

@@ -14,7 +14,7 @@ WINDOW_TERMS = (0.27105140069342, 0.43329793923448, 0.21812299954311, 0.06592544
 LOBE = len(WINDOW_TERMS) - 1
 
 POINTS        = 2 ** 16
-TONE_BIN      = 127                      # prime, 4.96 kHz at 2^16 points
+TONE_BIN      = 67                       # prime, 2.62 kHz, 2nd and 3rd harmonics in band
 TONE_VOLTS    = 0.25                     # -6 dBFS amplitude
 PHASES        = tuple(math.pi * k / 4 for k in range(4))
 

@@ -9,6 +9,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from measure.bitstream import DataError, read_info, read_table
+from measure import sampling
 from measure.estimate import run_estimate
 from measure.post_dc import COLUMNS, measure
 from measure.sndr import PHASES, write_bitstream
@@ -105,7 +106,7 @@ def parameters(corner, noisy):
     The transistor run has no noise and no mismatch, so the comparison with it
     takes the loop without them.
     """
-    runs = [("clk_edges", False), ("int2_caps", noisy), ("int1_caps", noisy), ("ota1_op", False),
+    runs = [("int1_sample", False), ("clk_edges", False), ("int2_caps", noisy), ("int1_caps", noisy), ("ota1_op", False),
             ("int1_loop", False), ("ota2_op", False), ("ota2_slew", False), ("int2_loop", False)]
     if noisy:
         runs[1:1] = [("comp_offset", True)]
@@ -116,6 +117,8 @@ def parameters(corner, noisy):
     values["t_settle"] = p2_width(found["clk_edges"], 1 / LoopParameters.rate)
     values.update(integrator1(found["int1_caps"], found["ota1_op"], found["int1_loop"]))
     values.update(integrator2(found["int2_caps"], found["ota2_op"], found["ota2_slew"], found["int2_loop"]))
+    (inputs, high, low), _ = sampling.read(corner.folder / "blocks" / "int1_sample", corner.vdd)
+    values.update(sample_inputs=inputs, sample_high=high, sample_low=low)
     if noisy:
         values["vos1"] = need(found["ota1_offset"], "ota1_offset", "vos_mv")[0] * 1e-3
         values["vos_comp"] = need(found["comp_offset"], "comp_offset", "offset_mv")[0] * 1e-3

@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # header and the netlist in use, so that the extracted OTA1 is simulated
 # wherever it is drawn.
 DECKS = {
+    "int1_sample": "benches/int1_sample.sp",
     "int1_caps":   "benches/int1_caps.sp",
     "int2_caps":   "benches/int2_caps.sp",
     "ota1_op":     "benches/ota1_op.sp",

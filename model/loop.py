@@ -27,7 +27,10 @@ class LoopParameters:
     and b2 are the measured ratios (Cs2/Ci2 and Cd2/Ci2), and cs2 serves only
     its kT/C. noise_frequency and noise_density are OTA1's input-referred
     .noise spectrum, from which the flicker sequence is drawn. With noise off,
-    kT/C and every OTA noise source are left out.
+    kT/C and every OTA noise source are left out. The sampling errors are what
+    Cs1 holds less the input, at the inputs sample_inputs, after the DAC has
+    left the bottom plates at +vref or at -vref; without them the input is
+    sampled exactly.
     """
 
     # clock and reference
@@ -46,6 +49,9 @@ class LoopParameters:
     gbw1:            float = INFINITE    # Hz
     slew1:           float = INFINITE    # V/s, differential output
     vos1:            float = 0.0         # V, input-referred
+    sample_inputs:   object = None       # V, array
+    sample_high:     object = None       # V, held error after +vref, array
+    sample_low:      object = None       # V, held error after -vref, array
     en1:             float = 0.0         # V/rtHz, thermal floor
     noise_frequency: object = None       # Hz, array
     noise_density:   object = None       # V^2/Hz, array
@@ -148,6 +154,24 @@ def settle(start, target, tau, slew, time):
 
 
 # ------------------------------------------------------------------------------
+# Input sampling
+# ------------------------------------------------------------------------------
+
+def sampling_errors(parameters, u):
+    """Held-voltage error of each input value after +vref and after -vref (V).
+
+    Linear between the measured inputs and held at the end values beyond.
+    """
+    p = parameters
+    if p.sample_inputs is None:
+        return np.zeros(u.size), np.zeros(u.size)
+    inputs = np.asarray(p.sample_inputs, dtype=float)
+    if inputs.ndim != 1 or inputs.size < 2 or np.any(np.diff(inputs) <= 0):
+        raise DataError("the sampling errors need rising inputs, at least two")
+    return np.interp(u, inputs, p.sample_high), np.interp(u, inputs, p.sample_low)
+
+
+# ------------------------------------------------------------------------------
 # Noise per sample
 # ------------------------------------------------------------------------------
 
@@ -203,6 +227,7 @@ def simulate(parameters, u, seed=0):
     if u.ndim != 1 or u.size == 0:
         raise DataError("the input must be a non-empty row of volts")
     noise1, noise2 = noise_sources(p, u.size, seed)
+    after_high, after_low = sampling_errors(p, u)
     inputs = (u + p.vos1 + noise1).tolist()
     samples2 = noise2.tolist()
 
@@ -213,9 +238,13 @@ def simulate(parameters, u, seed=0):
 
     bits, y1s, y2s = [], [], []
     y1 = y2 = 0.0
-    for v, extra in zip(inputs, samples2):
+    d = 1.0
+    for v, extra, high, low in zip(inputs, samples2, after_high.tolist(), after_low.tolist()):
         y1s.append(y1)
         y2s.append(y2)
+
+        # Cs1 in p1, its bottom plates left at the last DAC level
+        v += high if d > 0 else low
 
         # comparator at p1
         d = 1.0 if y2 + p.vos_comp > 0 else -1.0

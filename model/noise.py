@@ -19,6 +19,7 @@ BUDGET = {
     "ota1_thermal":  2.2e-11,
     "ota1_flicker":  4.5e-11,
     "loop_errors":   1.5e-11,
+    "input_sampling": 1.0e-11,
 }
 ALLOWED = 3.125e-10                      # 80 dB below the -6 dBFS tone
 SIGNAL  = TONE_VOLTS ** 2 / 2            # 31.25 mV^2
@@ -67,15 +68,29 @@ def ota1_flicker(parameters, points=POINTS):
     return band_power(frequency, flicker, p.rate / points, p.band)
 
 
+def exact_sampling(parameters):
+    return dataclasses.replace(parameters, sample_inputs=None, sample_high=None, sample_low=None)
+
+
 def loop_errors(parameters, seed=0, quantization_noise=None):
-    """In-band noise of a run with every non-ideality but no noise source, less quantization.
+    """In-band noise of a run with every non-ideality but noise and the input
+    sampling error, less quantization.
 
     Both runs are deterministic patterns, so the difference can come out
     slightly negative when the errors lie below its scatter.
     """
     if quantization_noise is None:
         quantization_noise = quantization(parameters, seed)
-    return mean_noise(dataclasses.replace(parameters, noise=False), seed) - quantization_noise
+    quiet = dataclasses.replace(exact_sampling(parameters), noise=False)
+    return mean_noise(quiet, seed) - quantization_noise
+
+
+def input_sampling(parameters, seed=0):
+    """In-band noise that the input sampling error adds to the noise-free loop."""
+    if parameters.sample_inputs is None:
+        return 0.0
+    quiet = dataclasses.replace(parameters, noise=False)
+    return mean_noise(quiet, seed) - mean_noise(exact_sampling(quiet), seed)
 
 
 def terms(parameters, seed=0):
@@ -87,6 +102,7 @@ def terms(parameters, seed=0):
         "ota1_thermal":  ota1_thermal(parameters),
         "ota1_flicker":  ota1_flicker(parameters),
         "loop_errors":   loop_errors(parameters, seed, quantization_noise),
+        "input_sampling": input_sampling(parameters, seed),
     }
     found = {name: (value, BUDGET[name]) for name, value in values.items()}
     found["total"] = (sum(values.values()), ALLOWED)

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from measure.bitstream import DataError
-from model.loop import LoopParameters, dc_mean, settle, simulate, transfer
+from model.loop import LoopParameters, dc_mean, sampling_errors, settle, simulate, transfer
 from model.tones import model_sndr, tone
 
 IDEAL = LoopParameters.ideal()
@@ -148,3 +148,57 @@ def test_noise_off_is_deterministic_across_seeds():
 def test_thermal_noise_needs_a_finite_gbw():
     with pytest.raises(DataError):
         simulate(dataclasses.replace(IDEAL, noise=True, en1=10e-9), tone(0.0, 64))
+
+
+# ------------------------------------------------------------------------------
+# Input sampling
+# ------------------------------------------------------------------------------
+
+SAMPLED = np.linspace(-0.3, 0.3, 13)
+
+
+def test_sampling_error_follows_the_previous_decision():
+    u = np.array([0.1, -0.2, 0.15, 0.05, 0.0, 0.12, -0.07])
+    errors = dataclasses.replace(IDEAL, sample_inputs=SAMPLED, sample_high=np.full(13, 0.01),
+                                 sample_low=np.full(13, -0.03))
+    bits, y1, _ = simulate(errors, u)
+
+    # by hand: the bottom plates start from the last DAC level, +vref at first
+    h1, h2, last = [0.0], [0.0], 1
+    for n in range(6):
+        v = u[n] + (0.01 if last > 0 else -0.03)
+        d = 1 if h2[n] > 0 else -1
+        assert bits[n] == d
+        h1.append(h1[n] + 0.25 * (v - d * 0.5))
+        h2.append(h2[n] + 0.5 * h1[n] - 0.25 * d * 0.5)
+        last = d
+    assert y1 == pytest.approx(h1, abs=1e-15)
+
+
+def test_equal_sampling_errors_act_as_an_input_offset():
+    u = tone(0.0, 4096)
+    shift = 0.004 + 0.01 * SAMPLED ** 2
+    errors = dataclasses.replace(IDEAL, sample_inputs=SAMPLED, sample_high=shift, sample_low=shift)
+    expected = simulate(IDEAL, u + np.interp(u, SAMPLED, shift))[0]
+    assert np.array_equal(simulate(errors, u)[0], expected)
+
+
+def test_sampling_errors_interpolate_between_inputs():
+    errors = dataclasses.replace(IDEAL, sample_inputs=np.array([-0.3, 0.0, 0.3]),
+                                 sample_high=np.array([0.0, 2e-3, 0.0]), sample_low=np.zeros(3))
+    high, low = sampling_errors(errors, np.array([-0.15, 0.15, 0.5]))
+    assert high == pytest.approx([1e-3, 1e-3, 0.0])
+    assert low == pytest.approx([0.0, 0.0, 0.0])
+
+
+def test_bent_sampling_costs_the_sqnr():
+    bend = 0.4 * SAMPLED ** 3
+    bent = dataclasses.replace(IDEAL, sample_inputs=SAMPLED, sample_high=bend, sample_low=bend)
+    assert model_sndr(bent)[0] < model_sndr(IDEAL)[0] - 10
+
+
+def test_falling_sample_inputs_fail():
+    errors = dataclasses.replace(IDEAL, sample_inputs=SAMPLED[::-1], sample_high=np.zeros(13),
+                                 sample_low=np.zeros(13))
+    with pytest.raises(DataError, match="rising"):
+        simulate(errors, [0.0, 0.1])

@@ -197,7 +197,8 @@ def test_loop_carries_the_flicker_noise():
 
 def test_budget_lines_and_their_room():
     assert noise.BUDGET == {"quantization": 1.12e-10, "ktc": 8.2e-11, "ota1_thermal": 2.2e-11,
-                            "ota1_flicker": 4.5e-11, "loop_errors": 1.5e-11}
+                            "ota1_flicker": 4.5e-11, "loop_errors": 1.5e-11,
+                            "input_sampling": 1.0e-11}
     assert noise.ALLOWED == pytest.approx(noise.SIGNAL / 1e8)
     assert sum(noise.BUDGET.values()) < noise.ALLOWED
 

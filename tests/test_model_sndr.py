@@ -9,7 +9,7 @@ import pytest
 
 from measure.bitstream import DataError
 from model.loop import LoopParameters, simulate
-from measure.sndr import LOBE, PHASES, band_powers, power_spectrum, read_bitstream, sndr_db
+from measure.sndr import LOBE, PHASES, TONE_BIN, band_powers, power_spectrum, read_bitstream, sndr_db
 from model.tones import tone
 
 POINTS = 2 ** 16
@@ -216,21 +216,21 @@ def bits():
 
 
 def test_sign_flip_keeps_the_sndr(bits):
-    assert sndr_db(-bits, TONE, BAND) == pytest.approx(sndr_db(bits, TONE, BAND), abs=1e-9)
+    assert sndr_db(-bits, TONE_BIN, BAND) == pytest.approx(sndr_db(bits, TONE_BIN, BAND), abs=1e-9)
 
 
 def test_ideal_bitstream_is_near_85_db(bits):
-    assert 83 < sndr_db(bits, TONE, BAND) < 87
+    assert 83 < sndr_db(bits, TONE_BIN, BAND) < 87
 
 
 def test_ideal_bitstream_keeps_its_sndr(bits):
     # The ideal loop has no noise, so its bitstream and figure are fixed.
-    assert sndr_db(bits, TONE, BAND) == pytest.approx(84.353, abs=0.02)
+    assert sndr_db(bits, TONE_BIN, BAND) == pytest.approx(83.933, abs=0.02)
 
 
 def test_model_tone_is_coherent():
     for phase in PHASES:
-        tone_power, noise = band_powers(tone(phase), TONE, BAND)
+        tone_power, noise = band_powers(tone(phase), TONE_BIN, BAND)
         assert noise < 1e-25 * tone_power
 
 
