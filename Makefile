@@ -94,7 +94,7 @@ typ-gates: all
 # ------------------------------------------------------------------------------
 
 CROSSING_BENCHES := bias_op ota1_op ota1_noise ota2_op comp_delay clk_edges int1_step int2_step \
-                    int1_loop ota1_cm_loop int2_loop ota2_cm_loop
+                    int1_loop ota1_cm_loop int2_loop ota2_cm_loop int1_sample
 CROSSING_CORNERS := fast_hot_low,fast_passives_slow,slow_passives_fast
 
 # A missed row is recorded, not stopped on.

@@ -12,16 +12,16 @@ int1_caps: first-integrator capacitors and top-plate parasitic at 100 kHz
 * ------------------------------------------------------------------------------
 
 vdd   vdd   0     {vdd}
-vrp   refp  0     0.85
-vrn   refn  0     0.35
+vrp   refp  0     dc 0.85 ac 0
+vrn   refn  0     dc 0.35 ac 0
 
 * Every node that a capacitor reaches is held by a source at its operating
 * level, so each capacitance is read as the AC current of one source. The
 * outputs and summing nodes are set to vcmo and vcmi in the control section.
 * vcmi itself comes from the bias block and meets the network only through
 * open switches, which its 10 pF reservoir holds at 100 kHz.
-vip   vinp  0     dc 0.6 ac 0
-vin   vinn  0     dc 0.6 ac 0
+vip   vinp  0     0.6
+vin   vinn  0     0.6
 vop   outp  0     dc 0.6 ac 0
 von   outn  0     dc 0.6 ac 0
 vsp   sump  0     dc 0.3 ac 0
@@ -62,11 +62,12 @@ xmb2  ib2   ib2   vdd   vdd   sg13_lv_pmos w=40u l=1u ng=8
 * ------------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------------
-* Ci1: outputs driven, switches open. Cs1: input switch and transfer switch
-* closed, input driven. Top-plate parasitic: the same path with the input,
-* the output and the summing node driven together, so that neither Cs1 nor
-* Ci1 carries current, less the summing node's own share with the transfer
-* switch open.
+* Ci1: outputs driven, switches open. Cs1: DAC switches and transfer switch
+* closed, references driven. The input switch gates are boosted only in a
+* transient, so Cs1 is reached from the DAC side. Top-plate parasitic: the
+* same path with the reference, the output and the summing node driven
+* together, so that neither Cs1 nor Ci1 carries current, less the summing
+* node's own share with the transfer switch open.
 
 .control
 set noaskquit
@@ -92,21 +93,22 @@ let ci1n = abs(imag(i(vsp)))/w
 set ci1n = $&ci1n
 alter von acmag = 0
 
-alter vp1d  dc = $&vddc
-alter vp1db dc = 0
+alter vdh   dc = $&vddc
+alter vdhb  dc = 0
 alter vp2   dc = $&vddc
 alter vp2b  dc = 0
-alter vip acmag = 1
+alter vrp acmag = 1
 ac lin 1 1e5 1e5
 let cs1p = abs(imag(i(vsn)))/w
 set cs1p = $&cs1p
-alter vip acmag = 0
-alter vin acmag = 1
+alter vrp acmag = 0
+alter vrn acmag = 1
 ac lin 1 1e5 1e5
 let cs1n = abs(imag(i(vsp)))/w
 set cs1n = $&cs1n
+alter vrn acmag = 0
 
-alter vip acmag = 1
+alter vrp acmag = 1
 alter vop acmag = 1
 alter vsn acmag = 1
 ac lin 1 1e5 1e5

@@ -114,13 +114,13 @@ xst2n t2n vcmi p2 p2b vdd 0 tgate wn=1u wp=0.5u l=0.13u
 * straight line, and took twice as long.
 .options reltol=1e-4 method=gear klu
 .tran 0.1n {tstop} 0 5n
-.save v(p1) v(p2) v(inp_src) v(inn_src) v(y1p) v(y1n) v(xdut.xnet.botp) v(xdut.xnet.botn) v(xdut.xnet.topp) v(xdut.xnet.topn)
+.save v(p1) v(p2) v(xdut.xnet.gn) v(xdut.xnet.gp) v(inp_src) v(inn_src) v(y1p) v(y1n) v(xdut.xnet.botp) v(xdut.xnet.botn) v(xdut.xnet.topp) v(xdut.xnet.topn)
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata int1_sample.dat v(p1) v(p2) v(inp_src) v(inn_src) v(y1p) v(y1n) v(xdut.xnet.botp) v(xdut.xnet.botn) v(xdut.xnet.topp) v(xdut.xnet.topn)
+wrdata int1_sample.dat v(p1) v(p2) v(xdut.xnet.gn) v(xdut.xnet.gp) v(inp_src) v(inn_src) v(y1p) v(y1n) v(xdut.xnet.botp) v(xdut.xnet.botn) v(xdut.xnet.topp) v(xdut.xnet.topn)
 echo "period_s $&period" > int1_sample.info
 echo "release_s $&release" >> int1_sample.info
 echo "vref_v $&vref" >> int1_sample.info

@@ -11,7 +11,8 @@ flow/crossings.toml`, with the extracted OTA1. The corners are fast_hot_low (ff,
 1.08 V, 105 C, best-case passives), fast_passives_slow (ss, 1.08 V, -40 C,
 best-case passives) and slow_passives_fast (ff, 1.32 V, -40 C, worst-case
 passives). Every row of the shortest bench of each block, of the OTA1 noise
-bench and of the four loop benches is listed, missed rows too. The
+bench, of the four loop benches and of the input sampling bench is listed,
+missed rows too. The
 bandwidth row is a typical-corner budget and is shown for information only.
 
 """

@@ -21,9 +21,12 @@ xota sump sumn outp outn vcmo ib1 vdd vss ota1
 + p1 p1b p1d p1db p2 p2b dac_hi dac_hi_b dac_lo dac_lo_b int_rst int_rst_b vdd vss
 
 * sampling, p1
-* input switch sees mid-rail, so both devices are wide
-xsip vinp  botp  p1d p1db vdd vss tgate wn=4u   wp=8u    l=0.13u
-xsin vinn  botn  p1d p1db vdd vss tgate wn=4u   wp=8u    l=0.13u
+* The input switches see mid-rail, where at slow_cold both devices of a gate
+* driven from the rails are near threshold and the settling to the input
+* depends on the input. Their gates are driven beyond the rails instead.
+xbst p1d   p1db  gn  gp   vdd vss clkboost
+xsip vinp  botp  gn  gp   vdd vss tgate wn=8u   wp=16u   l=0.13u
+xsin vinn  botn  gn  gp   vdd vss tgate wn=8u   wp=16u   l=0.13u
 * top plates to vcmi, NMOS does the work near 0.3 V
 xscp topp  vcmi  p1  p1b  vdd vss tgate wn=2u   wp=0.5u  l=0.13u
 xscn topn  vcmi  p1  p1b  vdd vss tgate wn=2u   wp=0.5u  l=0.13u
@@ -75,6 +78,9 @@ xwdp dacp vss cparasitic c=10f
 xwdn dacn vss cparasitic c=10f
 xwop outp vss cparasitic c=160f
 xwon outn vss cparasitic c=160f
+* boosted gate runs to both input switches
+xwgn gn   vss cparasitic c=20f
+xwgp gp   vss cparasitic c=20f
 * summing nodes and top-plate runs
 xwsp sump vss cparasitic c=15f
 xwsn sumn vss cparasitic c=15f

@@ -12,10 +12,15 @@ from measure.runs import arguments, report, supply
 
 COLUMNS = ["time", "v(p1)", "v(p2)", "v(inp_src)", "v(inn_src)", "v(xdut.xnet.botp)",
            "v(xdut.xnet.botn)", "v(xdut.xnet.topp)", "v(xdut.xnet.topn)"]
+GATES = ["v(xdut.xnet.gn)", "v(xdut.xnet.gp)"]
 
 # Cs1 floats from the p1d fall to the p2 rise. The held voltage is read as p2
 # passes a tenth of the supply, where the transfer switch is still off.
 HELD_EDGE = 0.1
+
+# An input switch device is taken as off once its gate is this far inside the
+# rail, short of the threshold with its source at the lower reference.
+GATE_OFF = 0.3
 
 LEAST_LEVELS = 3
 
@@ -115,20 +120,52 @@ def figures(inputs, after_high, after_low, vref):
     }
 
 
-def read(folder, vdd):
-    """Curves and reference of one int1_sample run folder."""
-    wave = read_table(os.path.join(folder, "int1_sample.dat"), COLUMNS)
+def gate_stress(wave, vdd):
+    """Largest voltage across a device of the boosted gates (V).
+
+    gn lies across the NMOS switch from gate to bulk and across its
+    pull-down, vdd - gp across the PMOS switch from bulk to gate and across
+    its pull-up.
+    """
+    return float(max(np.max(wave["v(xdut.xnet.gn)"]), np.max(vdd - wave["v(xdut.xnet.gp)"])))
+
+
+def gate_off_time(wave, vdd, release):
+    """Least time from both input switch gates off to the next p2 rise (s)."""
+    time = wave["time"]
+    p2_rises = crossings(time, wave["v(p2)"], HELD_EDGE * vdd, rising=True)
+    p2_rises = p2_rises[p2_rises > release]
+    falls = crossings(time, wave["v(xdut.xnet.gn)"], GATE_OFF, rising=False)
+    rises = crossings(time, wave["v(xdut.xnet.gp)"], vdd - GATE_OFF, rising=True)
+    margins = []
+    for edge in p2_rises:
+        fall, rise = falls[falls < edge], rises[rises < edge]
+        if fall.size == 0 or rise.size == 0:
+            raise DataError(f"the input switch gates never turned off before p2 rose at {edge * 1e9:.1f} ns")
+        margins.append(edge - max(fall[-1], rise[-1]))
+    if not margins:
+        raise DataError("p2 never rose after the release")
+    return float(min(margins))
+
+
+def read(folder, vdd, columns=COLUMNS):
+    """Curves, reference and waveform of one int1_sample run folder."""
+    wave = read_table(os.path.join(folder, "int1_sample.dat"), columns)
     info = read_info(os.path.join(folder, "int1_sample.info"), ["release_s", "vref_v"])
     rows = samples(wave, vdd, info["release_s"], info["vref_v"])
-    return curves(rows), info["vref_v"]
+    return curves(rows), info, wave
 
 
 def main(argv=None):
     args = arguments("int1_sample figures").parse_args(argv)
 
     def work():
-        (inputs, after_high, after_low), vref = read(args.folder, supply(args))
-        return figures(inputs, after_high, after_low, vref)
+        vdd = supply(args)
+        (inputs, after_high, after_low), info, wave = read(args.folder, vdd, COLUMNS + GATES)
+        found = figures(inputs, after_high, after_low, info["vref_v"])
+        found["gate_stress_v"] = gate_stress(wave, vdd)
+        found["gate_off_ns"] = gate_off_time(wave, vdd, info["release_s"]) * 1e9
+        return found
 
     return report("int1_sample", work)
 

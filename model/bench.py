@@ -117,7 +117,7 @@ def parameters(corner, noisy):
     values["t_settle"] = p2_width(found["clk_edges"], 1 / LoopParameters.rate)
     values.update(integrator1(found["int1_caps"], found["ota1_op"], found["int1_loop"]))
     values.update(integrator2(found["int2_caps"], found["ota2_op"], found["ota2_slew"], found["int2_loop"]))
-    (inputs, high, low), _ = sampling.read(corner.folder / "blocks" / "int1_sample", corner.vdd)
+    (inputs, high, low), _, _ = sampling.read(corner.folder / "blocks" / "int1_sample", corner.vdd)
     values.update(sample_inputs=inputs, sample_high=high, sample_low=low)
     if noisy:
         values["vos1"] = need(found["ota1_offset"], "ota1_offset", "vos_mv")[0] * 1e-3

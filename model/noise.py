@@ -7,6 +7,8 @@ import math
 import sys
 import time
 
+import numpy as np
+
 from model.flicker import band_power, flicker_density
 from model.loop import LoopParameters, ktc_variance, ota1_thermal_variance
 from measure.sndr import POINTS, TONE_VOLTS
@@ -68,29 +70,40 @@ def ota1_flicker(parameters, points=POINTS):
     return band_power(frequency, flicker, p.rate / points, p.band)
 
 
-def exact_sampling(parameters):
-    return dataclasses.replace(parameters, sample_inputs=None, sample_high=None, sample_low=None)
+def straight_sampling(parameters):
+    """The loop with each sampling-error curve replaced by its least-squares line."""
+    p = parameters
+    if p.sample_inputs is None:
+        return p
+    inputs = np.asarray(p.sample_inputs, dtype=float)
+    lines = [np.polyval(np.polyfit(inputs, curve, 1), inputs) for curve in (p.sample_high, p.sample_low)]
+    return dataclasses.replace(p, sample_high=lines[0], sample_low=lines[1])
 
 
 def loop_errors(parameters, seed=0, quantization_noise=None):
-    """In-band noise of a run with every non-ideality but noise and the input
-    sampling error, less quantization.
+    """In-band noise of a run with every non-ideality but no noise source, less quantization.
 
-    Both runs are deterministic patterns, so the difference can come out
-    slightly negative when the errors lie below its scatter.
+    The input sampling errors enter as their straight lines, whose offset,
+    gain and DAC-level parts the loop handles like its other errors. Both
+    runs are deterministic patterns, so the difference can come out slightly
+    negative when the errors lie below its scatter.
     """
     if quantization_noise is None:
         quantization_noise = quantization(parameters, seed)
-    quiet = dataclasses.replace(exact_sampling(parameters), noise=False)
+    quiet = dataclasses.replace(straight_sampling(parameters), noise=False)
     return mean_noise(quiet, seed) - quantization_noise
 
 
 def input_sampling(parameters, seed=0):
-    """In-band noise that the input sampling error adds to the noise-free loop."""
+    """In-band noise that the bend of the input sampling errors adds.
+
+    The noise-free loop with the measured curves less the same loop with
+    their straight lines, so that both runs share the linear part.
+    """
     if parameters.sample_inputs is None:
         return 0.0
     quiet = dataclasses.replace(parameters, noise=False)
-    return mean_noise(quiet, seed) - mean_noise(exact_sampling(quiet), seed)
+    return mean_noise(quiet, seed) - mean_noise(straight_sampling(quiet), seed)
 
 
 def terms(parameters, seed=0):

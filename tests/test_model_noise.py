@@ -218,3 +218,30 @@ def test_report_lines_are_name_value_pairs():
     for line in lines:
         name, value = line.split(" = ")
         float(value)
+
+
+# ------------------------------------------------------------------------------
+# Input sampling
+# ------------------------------------------------------------------------------
+
+SAMPLED = np.linspace(-0.3, 0.3, 13)
+
+
+def test_straight_sampling_errors_add_no_sampling_term():
+    line = 2e-3 - 4e-3 * SAMPLED
+    straight = dataclasses.replace(LoopParameters.ideal(), sample_inputs=SAMPLED, sample_high=line,
+                                   sample_low=-line[::-1])
+    assert noise.input_sampling(straight) == 0
+
+
+def test_bent_sampling_errors_add_their_harmonics():
+    # a cubic bend of 2 mV at full scale puts its third harmonic in the band
+    bend = 2e-3 * (SAMPLED / 0.3) ** 3
+    bent = dataclasses.replace(LoopParameters.ideal(), sample_inputs=SAMPLED, sample_high=bend,
+                               sample_low=bend)
+    assert noise.input_sampling(bent) > 1e-9
+    assert noise.loop_errors(bent) < 1e-10
+
+
+def test_no_sampling_curves_no_sampling_term():
+    assert noise.input_sampling(LoopParameters.typical()) == 0

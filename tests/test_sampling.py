@@ -25,7 +25,7 @@ def cubic(u):
 
 
 def write_case(folder, mapped_fs=LEVELS_FS, error=cubic, previous=None, stop_cycle=None,
-               dac=VREF, columns=None):
+               dac=VREF, columns=None, gn_peak=1.4, gp_low=-0.3, gn_late=0.0, gp_late=0.0):
     """A run of int1_sample: cycle c samples from 2 on, p1 in the first half.
 
     mapped_fs are the inputs times the previous level, in cycle order.
@@ -40,7 +40,7 @@ def write_case(folder, mapped_fs=LEVELS_FS, error=cubic, previous=None, stop_cyc
     for c in range(cycles):
         start = c * PERIOD
         rise1, fall1, rise2 = start + 10e-9, start + PERIOD / 2, start + PERIOD / 2 + 3e-9
-        p1 += VDD * np.clip((time - rise1) / 1e-9, 0, 1) * (time < fall1)
+        p1 += VDD * np.clip((time - rise1) / 1e-9, 0, 1) * np.clip((fall1 + 1e-9 - time) / 1e-9, 0, 1)
         p2 += VDD * np.clip((time - rise2) / 1e-9, 0, 1) * (time < start + PERIOD - 3e-9)
         mapped = mapped_fs[c - 2] * VREF if c >= 2 else 0.0
         u = previous[c] * mapped
@@ -55,6 +55,8 @@ def write_case(folder, mapped_fs=LEVELS_FS, error=cubic, previous=None, stop_cyc
         "v(inp_src)": 0.6 + inputs / 2, "v(inn_src)": 0.6 - inputs / 2,
         "v(xdut.xnet.botp)": 0.6 + bottom / 2, "v(xdut.xnet.botn)": 0.6 - bottom / 2,
         "v(xdut.xnet.topp)": np.full_like(time, 0.3), "v(xdut.xnet.topn)": np.full_like(time, 0.3),
+        "v(xdut.xnet.gn)": gn_peak * np.interp(time - gn_late, time, p1) / VDD,
+        "v(xdut.xnet.gp)": VDD - (VDD - gp_low) * np.interp(time - gp_late, time, p1) / VDD,
     }
     names = columns or list(table)
     folder.mkdir()
@@ -74,8 +76,8 @@ def figures(capsys):
 # ------------------------------------------------------------------------------
 
 def test_curves_read_back_after_both_levels(tmp_path):
-    (inputs, high, low), vref = sampling.read(write_case(tmp_path / "case"), VDD)
-    assert vref == VREF
+    (inputs, high, low), info, _ = sampling.read(write_case(tmp_path / "case"), VDD)
+    assert info["vref_v"] == VREF
     assert inputs == pytest.approx(np.linspace(-0.3, 0.3, 13), abs=1e-9)
     assert high == pytest.approx(cubic(inputs), abs=1e-9)
     assert low == pytest.approx(-cubic(-inputs), abs=1e-9)
@@ -92,6 +94,24 @@ def test_bend_gives_its_spread(capsys, tmp_path):
     assert found["inl_uv"] == pytest.approx(np.max(np.abs(left)) * 1e6, rel=1e-4)
     assert found["error_max_uv"] == pytest.approx(np.max(np.abs(cubic(inputs))) * 1e6, rel=1e-4)
     assert found["levels"] == 13
+
+
+@pytest.mark.parametrize("gn_peak, gp_low, stress", [(1.4, -0.3, 1.5), (1.55, -0.1, 1.55)])
+def test_gate_stress_is_the_larger_swing(capsys, tmp_path, gn_peak, gp_low, stress):
+    folder = write_case(tmp_path / "case", gn_peak=gn_peak, gp_low=gp_low)
+    assert sampling.main(["--folder", str(folder), "--vdd", str(VDD)]) == 0
+    assert figures(capsys)["gate_stress_v"] == pytest.approx(stress, abs=1e-9)
+
+
+# p1 falls over 1 ns from 3 ns before p2 rises, and p2 passes a tenth of vdd
+# 0.1 ns into its rise. gn (1.4 V) passes 0.3 V 0.786 ns into the fall and
+# gp (-0.3 V) passes vdd - 0.3 V 0.8 ns into it, each plus its delay.
+@pytest.mark.parametrize("gn_late, gp_late, margin", [(0.0, 1e-9, 1.3), (1e-9, 0.0, 1.3143),
+                                                      (0.5e-9, 1e-9, 1.3), (0.0, 0.0, 2.3)])
+def test_gate_off_counts_the_later_gate(capsys, tmp_path, gn_late, gp_late, margin):
+    folder = write_case(tmp_path / "case", gn_late=gn_late, gp_late=gp_late)
+    assert sampling.main(["--folder", str(folder), "--vdd", str(VDD)]) == 0
+    assert figures(capsys)["gate_off_ns"] == pytest.approx(margin, abs=1e-3)
 
 
 def test_straight_error_has_no_spread(capsys, tmp_path):
@@ -133,7 +153,7 @@ def test_worse_curve_picked_in_either_order():
 
 def test_previous_level_read_with_its_sign(tmp_path):
     # an error that only follows +vref must land on the high curve
-    (inputs, high, low), _ = sampling.read(write_case(tmp_path / "case", error=lambda u: 1e-3 + 0 * u), VDD)
+    (inputs, high, low), _, _ = sampling.read(write_case(tmp_path / "case", error=lambda u: 1e-3 + 0 * u), VDD)
     assert high == pytest.approx(np.full(13, 1e-3), abs=1e-9)
     assert low == pytest.approx(np.full(13, -1e-3), abs=1e-9)
 
@@ -174,6 +194,12 @@ def test_missing_column_fails(capsys, tmp_path):
     folder = write_case(tmp_path / "missing", columns=names)
     assert sampling.main(["--folder", str(folder), "--vdd", str(VDD)]) == 1
     assert "no column" in capsys.readouterr().out
+
+
+def test_missing_gate_fails(capsys, tmp_path):
+    folder = write_case(tmp_path / "nogate", columns=sampling.COLUMNS + ["v(xdut.xnet.gn)"])
+    assert sampling.main(["--folder", str(folder), "--vdd", str(VDD)]) == 1
+    assert "no column v(xdut.xnet.gp)" in capsys.readouterr().out
 
 
 def test_garbled_file_fails(capsys, tmp_path):
