@@ -58,14 +58,16 @@ xdut vinp vinn refp refn clk rst_n ibias dout vdd 0 modulator
 xldo dout 0 cparasitic c=10f
 
 * Some internal nodes of the kit flip-flops carry no capacitance, and Newton
-* fails there at clock edges ("timestep too small"), so cshunt puts 1 fF on
-* every node, well below the estimated wire loads. The boosted input switch
-* gates float between their drivers for most of p1, and runs stopped the same
-* way near the p1 rise, so rshunt also gives every node 1 Tohm to ground; it
-* takes 0.3 pA from a summing node, 1e-7 of a transfer. At reltol 1e-3 held
-* latches flipped on solver error, so the run keeps 1e-4. KLU is used here
-* because this deck has no .noise analysis.
-.options method=gear reltol=1e-4 itl4=100 cshunt=1e-15 rshunt=1e12 klu
+* fails there at clock edges ("timestep too small"), so cshunt puts 2 fF on
+* every node, well below the estimated wire loads. With 1 fF, runs of the
+* circuit with boosted input switches stopped as p1 rose, where the
+* comparator regenerates while the clock generator's slow delay inverter
+* switches. rshunt gives every node 1 Tohm to ground, a DC path for the
+* boosted gates that float between their drivers; it takes 0.3 pA from a
+* summing node, 1e-7 of a transfer. At reltol 1e-3 held latches flipped on
+* solver error, so the run keeps 1e-4. KLU is used here because this deck
+* has no .noise analysis.
+.options method=gear reltol=1e-4 itl4=100 cshunt=2e-15 rshunt=1e12 klu
 .tran 0.5n {tstop} 0 5n
 .save v(clk) v(dout) v(xdut.int_rst) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) i(vsup)
 
