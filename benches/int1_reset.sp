@@ -87,7 +87,9 @@ rd2n b2n  vcmi 1G
 rd3p t2p  vcmi 1G
 rd3n t2n  vcmi 1G
 
-.options method=gear reltol=1e-4
+* With the booster of the input switches the operating point at slow_cold
+* is found only with KLU.
+.options method=gear reltol=1e-4 klu
 .save v(sump) v(sumn) v(vcmi)
 
 .control

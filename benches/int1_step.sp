@@ -86,7 +86,9 @@ xst2n t2n vcmi p2 p2b vdd 0 tgate wn=1u wp=0.5u l=0.13u
 * Analysis
 * ------------------------------------------------------------------------------
 * 0.1% of 0.25 V is finer than the default tolerances, so they are tightened.
-.options reltol=1e-5 vntol=1e-9 chgtol=1e-17 method=gear
+* With the booster of the input switches the operating point at slow_cold
+* is found only with KLU.
+.options reltol=1e-5 vntol=1e-9 chgtol=1e-17 method=gear klu
 .tran 0.1n {tstop} 0 0.1n
 .save v(p2) v(y1p) v(y1n) v(xdut.sump) v(xdut.sumn) v(vcmi)
 

@@ -11,6 +11,7 @@ import numpy as np
 
 from model.flicker import band_power, flicker_density
 from model.loop import LoopParameters, ktc_variance, ota1_thermal_variance
+from measure.sampling import deviations
 from measure.sndr import POINTS, TONE_VOLTS
 from model.tones import model_sndr, phase_powers
 
@@ -76,7 +77,7 @@ def straight_sampling(parameters):
     if p.sample_inputs is None:
         return p
     inputs = np.asarray(p.sample_inputs, dtype=float)
-    lines = [np.polyval(np.polyfit(inputs, curve, 1), inputs) for curve in (p.sample_high, p.sample_low)]
+    lines = [curve - deviations(inputs, curve) for curve in (p.sample_high, p.sample_low)]
     return dataclasses.replace(p, sample_high=lines[0], sample_low=lines[1])
 
 
