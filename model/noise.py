@@ -29,9 +29,15 @@ SIGNAL  = TONE_VOLTS ** 2 / 2            # 31.25 mV^2
 
 # A loop without noise sources leaves a deterministic pattern noise, which
 # moves by up to 3 dB with tone phase and by about 10% with any small change
-# of the loop. The two pattern terms therefore take eight phases, which brings
-# the scatter of their difference down to about 6e-12 V^2.
+# of the loop. The two pattern terms therefore take eight phases; even so
+# their difference scatters by a few 1e-11 V^2.
 PATTERN_PHASES = tuple(math.pi * k / 8 for k in range(8))
+
+# Peak-to-peak bend of the input sampling errors at which its noise stands
+# far above that scatter while it still grows with the bend's square (the
+# slow_cold bend scaled to 0.3, 0.8 and 2.8 mV gave 3.9e-11 to 4.3e-11 V^2)
+MAGNIFIED_BEND = 1e-3                    # V
+FLAT_BEND      = 1e-9                    # V, rounding of a straight line, far below int1_sample
 
 
 # ------------------------------------------------------------------------------
@@ -99,12 +105,25 @@ def input_sampling(parameters, seed=0):
     """In-band noise that the bend of the input sampling errors adds.
 
     The noise-free loop with the measured curves less the same loop with
-    their straight lines, so that both runs share the linear part.
+    their straight lines, so that both runs share the linear part. A bend
+    of tens of microvolts adds less than the scatter of two deterministic
+    patterns, so a bend smaller than MAGNIFIED_BEND peak-to-peak is scaled
+    up to it and its noise, which grows with the square of a small bend,
+    scaled back down.
     """
-    if parameters.sample_inputs is None:
+    p = parameters
+    if p.sample_inputs is None:
         return 0.0
-    quiet = dataclasses.replace(parameters, noise=False)
-    return mean_noise(quiet, seed) - mean_noise(straight_sampling(quiet), seed)
+    inputs = np.asarray(p.sample_inputs, dtype=float)
+    bends = [deviations(inputs, curve) for curve in (p.sample_high, p.sample_low)]
+    spread = max(float(np.ptp(bend)) for bend in bends)
+    if spread < FLAT_BEND:
+        return 0.0
+    factor = max(1.0, MAGNIFIED_BEND / spread)
+    straight = straight_sampling(dataclasses.replace(p, noise=False))
+    scaled = dataclasses.replace(straight, sample_high=straight.sample_high + factor * bends[0],
+                                 sample_low=straight.sample_low + factor * bends[1])
+    return (mean_noise(scaled, seed) - mean_noise(straight, seed)) / factor ** 2
 
 
 def terms(parameters, seed=0):

@@ -243,5 +243,17 @@ def test_bent_sampling_errors_add_their_harmonics():
     assert noise.loop_errors(bent) < 1e-10
 
 
+def test_small_bend_term_grows_with_its_square():
+    # the smaller bend is scaled up and back, the larger one taken nearly as it is
+    def term(volts):
+        bend = volts * (SAMPLED / 0.3) ** 3
+        bent = dataclasses.replace(LoopParameters.ideal(), sample_inputs=SAMPLED, sample_high=bend,
+                                   sample_low=bend)
+        return noise.input_sampling(bent)
+    small, large = term(1e-4), term(1e-3)
+    assert small > 0
+    assert large / small == pytest.approx(100, rel=0.3)
+
+
 def test_no_sampling_curves_no_sampling_term():
     assert noise.input_sampling(LoopParameters.typical()) == 0
