@@ -90,7 +90,17 @@ Cd2        0.25 pF per side             b2 = Cd2/Ci2 = 2 a1 a2 = 0.25
 
 The clock generator makes p1 and p2 with their delayed copies p1d and p2d.
 The comparator decides at the rise of p1 and its latch holds the decision
-until the next p1. Charge moves into both integrators in p2. The reset ties
+until the next p1. Charge moves into both integrators in p2.
+
+The input switches of the first integrator are transmission gates (8 um
+NMOS, 16 um PMOS) whose gates come from a clock booster (clkboost) instead
+of p1d and p1db. The booster follows p1d to the rails and about 3 ns later
+steps the NMOS gate up and the PMOS gate down by about 0.15 vdd through a
+capacitor, so that near the 0.6 V input common mode both devices stay well
+on at 1.08 V and -40 C, where a gate driven from the rails is nearly off.
+The step is taken back as p1d falls. Because it scales with the supply,
+the largest voltage across a device stays under the kit's 1.6 V at
+1.32 V. The reset ties
 both summing nodes of each integrator to vcmi, shorts the two summing nodes
 together and shorts the two outputs, with nothing across an integrating
 capacitor.
@@ -115,14 +125,14 @@ ota1_open, the extraction with both loops ending on ports.
 Row                                   Limit            Figure        Where         Bench           Netlist
 ====================================  ===============  ============  ============  ==============  ===================
 mod_mean_typ (locked)                 <= 0.02 FS       0.0002 FS     typ           mod_dc          extracted
-mod_mean (locked)                     <= 0.03 FS       0.0041 FS     slow_cold     mod_dc          extracted
-int1_swing (locked)                   <= 0.4 V         0.311 V       slow_hot      mod_dc          extracted
-int2_swing (locked)                   <= 0.4 V         0.218 V       slow_cold     mod_dc          extracted
-power (locked)                        <= 1.2 mW        0.391 mW      typ           mod_dc          extracted
-model_agreement (locked)              <= 0.01 FS       0.0043 FS     slow_cold     mod_dc          model, extracted
-model_sndr (locked)                   >= 80 dB         81.90 dB      slow_hot      model           model
-model_sndr_stretch (stretch, missed)  >= 86 dB         81.90 dB      slow_hot      model           model
-int1_settle (locked)                  <= 180 ns        152.7 ns      slow_hot      int1_step       extracted
+mod_mean (locked)                     <= 0.03 FS       0.0002 FS     typ           mod_dc          extracted
+int1_swing (locked)                   <= 0.4 V         0.312 V       slow_hot      mod_dc          extracted
+int2_swing (locked)                   <= 0.4 V         0.222 V       slow_cold     mod_dc          extracted
+power (locked)                        <= 1.2 mW        0.396 mW      typ           mod_dc          extracted
+model_agreement (locked)              <= 0.01 FS       0.0002 FS     typ           mod_dc          model, extracted
+model_sndr (locked)                   >= 80 dB         81.91 dB      fast_cold     model           model
+model_sndr_stretch (stretch, missed)  >= 86 dB         81.91 dB      fast_cold     model           model
+int1_settle (locked)                  <= 180 ns        152.9 ns      slow_hot      int1_step       extracted
 ota1_pm (locked)                      >= 55 deg        71.0 deg      slow_hot      int1_loop       extracted
 ota1_cmfb_pm (locked)                 >= 45 deg        63.5 deg      fast_cold     ota1_cm_loop    extracted
 ota1_offset (locked)                  <= 6 mV          1.12 mV       typ, 30       ota1_offset     extracted
@@ -142,8 +152,11 @@ ota1_noise                            <= 11 nV/rtHz    10.8 nV/rtHz  slow_hot   
 ota1_flicker                          <= 90 nV/rtHz    80.1 nV/rtHz  slow_hot      ota1_noise      extracted
 ota1_cm_swing                         <= 20 mV         14.2 mV       fast_cold     ota1_cm_swing   extracted
 ota1_cm_swing_gain                    >= 20 dB         20.25 dB      slow_hot      ota1_cm_swing   extracted
-int1_reset_sum                        <= 10 mV         6.05 mV       slow_hot      int1_reset      schematic
+int1_reset_sum                        <= 10 mV         6.04 mV       slow_hot      int1_reset      schematic
 int1_sum_dip                          <= 0.2 V         0.126 V       typ           int1_step       extracted
+int1_sample_spread                    <= 250 uV        27.8 uV       slow_cold     int1_sample     extracted
+int1_gate_stress                      <= 1.6 V         1.535 V       fast_cold     int1_sample     extracted
+int1_gate_off                         >= 1 ns          2.57 ns       fast_cold     int1_sample     extracted
 ota2_gain                             >= 48 dB         51.5 dB       slow_hot      ota2_op         schematic
 int2_b2                               0.245 to 0.255   0.2510        fast_cold     int2_step       extracted
 int2_cm_return                        +-10 mV          0.25 mV       slow_hot      int2_cm         schematic
@@ -153,7 +166,7 @@ comp_memory                           decided right    1             all        
 clk_nonoverlap                        >= 2 ns          2.84 ns       fast_cold     clk_edges       schematic
 ====================================  ===============  ============  ============  ==============  ===================
 
-Every figure comes from the whole CI run of commit b5e6ce9 (both
+Every figure comes from the whole CI run of commit f497e39 (both
 configurations, in a clean clone with an empty HOME). OTA1's benches take
 their bias from the bias block, and int2_step, int2_loop and ota2_cm_loop
 drive the second integrator from the first, with the extracted OTA1.
@@ -164,10 +177,20 @@ in the bench the samples are a new draw (design notes, section 40). The noise fi
 thermal plateau and the density at 1 kHz of OTA1 alone from .noise, an
 estimate. The loop
 rows report the lowest margin of p1, p2 and reset on the product integrator
-networks. At the crossings outside CI the lowest OTA1 margin is 57.1 degrees
-in p1 at ff, 105 C, 1.08 V (doc/crossings.md). The logic slacks are the
+networks. At the crossings outside CI (doc/crossings.md, `make crossings`
+of commit 31a11e4) the lowest OTA1 margin is 58.0 degrees in p1 at ff,
+105 C, 1.08 V; int1_sample's spread is at most 59.7 uV (fast_passives_slow),
+its stress at most 1.536 V (slow_passives_fast) and its off time at least
+2.69 ns (fast_hot_low). The logic slacks are the
 worst of the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
-with a 5% derate (section 10). The first-integrator step and its loop gain
+with a 5% derate (section 10). int1_sample drives the first integrator
+through the 10 kohm source and 1 pF pad per side, with the clock
+generator, the booster and the kit's DAC gating cells, and reads what Cs1
+holds at the p1d fall for 13 inputs from -0.6 to +0.6 FS after either DAC
+level; its spread row is the residue after a straight line, the
+stress row the largest voltage across a device of the input switches or
+the booster, and the off row the time from both switch gates off to p2
+rising. The first-integrator step and its loop gain
 in p2 at the four corners are shown below.
 
 .. image:: int1_step.png
@@ -179,39 +202,58 @@ in p2 at the four corners are shown below.
 
 The model bench prints every in-band noise term, referred to the input for
 a -6 dBFS tone (signal power 31.25 mV^2), beside its budget line. The table
-gives them at the four corners from the CI run of commit b5e6ce9. The OTA1 lines use the extracted OTA1's .noise
+gives them at the four corners from the CI run of commit f497e39, with the
+input sampling line as model/noise.py now reckons it from the block runs of
+that CI run (below). The OTA1 lines use the extracted OTA1's .noise
 spectrum and are estimates, because ngspice has no periodic noise analysis.
-The budget lines add up to 3.125e-10 V^2, the binding 80 dB.
+The budget lines, set at slow_hot, add up to 3.125e-10 V^2, the binding
+80 dB.
 
 ==================================================  ==========  =========  =========  =========  =========
 Source (V^2 in band)                                Budget      typ        slow_hot   slow_cold  fast_cold
 ==================================================  ==========  =========  =========  =========  =========
-Quantization, ideal loop, eight tone phases         1.12e-10    1.03e-10   1.03e-10   1.03e-10   1.03e-10
-kT/C, 4kT/Cs1 over OSR                              8.2e-11     6.46e-11   7.40e-11   4.56e-11   5.58e-11
+Quantization, ideal loop, eight tone phases         1.12e-10    1.08e-10   1.08e-10   1.08e-10   1.08e-10
+kT/C, 4kT/Cs1 over OSR                              8.2e-11     6.46e-11   7.40e-11   4.57e-11   5.58e-11
 OTA1 thermal, en^2 (pi/2) beta GBW                  2.2e-11     1.04e-11   1.17e-11   1.01e-11   0.97e-11
 (1 + Cp_top/Cs1)^2 / OSR
 OTA1 flicker, 39 Hz to 10 kHz                       4.5e-11     2.54e-11   3.49e-11   2.07e-11   1.82e-11
-Integrator 2, comparator, settling and gain         1.5e-11     -1.88e-11  -0.45e-11  -0.01e-11  0.90e-11
-Margin                                              3.6e-11
-Sum                                                 3.125e-10   1.85e-10   2.19e-10   1.80e-10   1.96e-10
-SNDR from the sum                                   80.0 dB     82.28 dB   81.54 dB   82.41 dB   82.03 dB
-model.sndr_db, mean of four tone phases                         82.51 dB   81.90 dB   82.91 dB   82.22 dB
+Integrator 2, comparator, settling and gain         1.5e-11     0.07e-11   0.21e-11   -0.82e-11  1.02e-11
+Input sampling, bend of int1_sample's curves        1.0e-11     0.96e-11   1.73e-11   4.23e-11   0.23e-11
+Margin                                              2.6e-11
+Sum                                                 3.125e-10   2.19e-10   2.48e-10   2.19e-10   2.05e-10
+SNDR from the sum                                   80.0 dB     81.54 dB   81.00 dB   81.55 dB   81.84 dB
+model.sndr_db, mean of four tone phases                         82.52 dB   82.09 dB   81.95 dB   81.91 dB
 ==================================================  ==========  =========  =========  =========  =========
 
 The quantization line is the ideal loop's, the same at every corner. The
 kT/C line falls below its budget because the budget takes 2 pF at 105 C
 and the cold corners are at -40 C. The thermal line takes beta GBW from the
-first integrator's loop bench in p2 (8.0 MHz at slow_hot), with beta 0.53
-to 0.57 (0.49 at fast_cold): the pair's gate capacitance puts 4.4 to 5.7 pF on the summing-node
+first integrator's loop bench in p2 (8.1 MHz at slow_hot), with beta 0.53
+to 0.58 (0.48 at fast_cold): the pair's gate capacitance puts 4.3 to 5.9 pF on the summing-node
 island, which lowers beta but does not multiply the noise, while the
 switched top-plate node of Cs1 carries only 15 to 17 fF. The integrator-2
 line is the in-band noise of the loop with every non-ideality and no noise
-source less that of the ideal loop; both are deterministic quantization
-patterns, and the difference is below what eight phases resolve (about
-6e-12 V^2), so it comes out negative at three corners (design notes,
-section 34). SNDR from the sum and the simulated SNDR differ by up to
-0.5 dB, the scatter of four phases of 2^16 points. The flicker and offset
-lines would go with chopping the first integrator, which is not built.
+source less that of the ideal loop, with the input sampling curves taken
+as their straight lines; both are deterministic quantization patterns, and
+their difference scatters by a few 1e-11 V^2 even over eight phases, so it
+comes out negative at slow_cold (design notes, section 34).
+
+The input sampling line is what the bend of int1_sample's curves, their
+residue after a straight line (17.8 to 27.8 uV peak-to-peak, 5.7 uV at
+fast_cold), adds to the same noise-free loop. Taken as it is, that
+difference lies within the patterns' scatter and came out between
+-2.0e-11 and +1.7e-11 V^2 in the model bench of the CI run. The bend is
+therefore scaled up to 1 mV peak-to-peak and its noise scaled back down by
+the square of the factor. At slow_cold the bend scaled to 0.3, 0.8 and
+2.8 mV gave 3.9e-11 to 4.3e-11 V^2 (a separate run of the model's loop on
+the same block runs), so the noise follows the square of a bend this
+small. The line exceeds its 1.0e-11 budget at slow_hot
+(1.73e-11) and slow_cold (4.23e-11), which signoff/pending lists; the sum
+stays under 3.125e-10 V^2 at every corner, with 6.4e-11 V^2 to spare at
+slow_hot. SNDR from the sum and the simulated SNDR differ by up to 1.1 dB,
+the scatter of four phases of 2^16 points (81.66 to 82.64 dB at slow_hot).
+The flicker and offset lines would go with chopping the first
+integrator, which is not built.
 
 7. Changes in moving OTA1 to 1.2 V
 ==================================
@@ -367,22 +409,25 @@ and settling within p2 at the OTA's closed-loop bandwidth, slewing first
 where the step asks for more than the slew rate allows. OTA1's offset adds
 to the input, and kT/C of both phases, OTA1's thermal noise and its
 flicker noise (a seeded sequence shaped from the .noise spectrum) add to
-each sample. model.sndr_db is the mean over four tone phases of a 2^16-point
-record with a -6 dBFS tone at 4.96 kHz, from a 7-term Blackman-Harris
-spectrum between the lowest bin and 10 kHz.
+each sample. Each sample also takes the error with which Cs1 holds that
+input after the previous DAC level, from int1_sample at the same corner,
+linear between its 13 inputs from -0.6 to +0.6 FS. model.sndr_db is the
+mean over four tone phases of a 2^16-point record with a -6 dBFS tone at
+2.62 kHz, whose second and third harmonics lie in the band, from a 7-term
+Blackman-Harris spectrum between the lowest bin and 10 kHz.
 
 Every parameter comes from block simulations at the same corner, which the
 model bench (model/bench.py) runs through the corner's models and the
 netlist in use, so that the extracted OTA1 is simulated. The table gives
-them at the four corners from the CI run of commit b5e6ce9; offsets and capacitors take one fixed mismatch draw. a2 and b2 are the
+them at the four corners from the CI run of commit f497e39; offsets and capacitors take one fixed mismatch draw. a2 and b2 are the
 capacitor ratios from an AC bench, because the loop applies OTA2's finite
 gain itself.
 
 =================  ======================================  =======  ========  =========  =========
 Parameter          Block simulation                        typ      slow_hot  slow_cold  fast_cold
 =================  ======================================  =======  ========  =========  =========
-a1                 int1_caps, Cs1 over Ci1, both sides     0.2501   0.2501    0.2500     0.2501
-Cp_top (fF)        int1_caps, top plate with Cs1 driven    16.2     17.1      17.1       15.3
+a1                 int1_caps, Cs1 over Ci1, both sides     0.2500   0.2500    0.2500     0.2500
+Cp_top (fF)        int1_caps, top plate with Cs1 driven    16.4     17.3      17.3       15.5
                    at both ends
 beta1              int1_loop p2 loop gain over ota1_op     0.526    0.575     0.556      0.484
                    gain at DC
@@ -401,16 +446,19 @@ Comparator         comp_offset, one mismatch draw, 1 mV    -3.5     -3.5      -2
 offset (mV)        steps
 Transfer time      clk_edges, p2 high                      190.2    188.5     187.8      191.4
 (ns)
-SNDR (dB)          model.sndr_db                           82.51    81.90     82.91      82.22
+Input sampling     int1_sample, residue after a straight   17.8     19.0      27.8       5.65
+bend (uV)          line, peak-to-peak
+SNDR (dB)          model.sndr_db                           82.52    82.09     81.95      81.91
 =================  ======================================  =======  ========  =========  =========
 
-The lowest SNDR, 81.90 dB at slow_hot, meets the 80 dB row with 1.9 dB to
+The lowest SNDR, 81.91 dB at fast_cold, meets the 80 dB row with 1.9 dB to
 spare and misses the 86 dB stretch row. That row is out of reach for this
 loop with 2 pF, chopped or not: kT/C of 2 pF alone limits the SNDR to
-85.8 dB at 105 C and quantization alone to 84.8 to 85.2 dB, and chopping
-removes only the flicker line (about 0.7 dB). Its four tone phases gave 82.68, 81.28, 81.61 and
-82.04 dB. The spectrum of the first phase at slow_hot is below. The ideal
-loop gives 84.94 dB over the same four phases.
+85.8 dB at 105 C and quantization alone to 84.6 to 84.9 dB, and chopping
+removes only the flicker line (about 0.7 dB). Its four tone phases gave
+82.44, 81.76, 81.68 and 81.74 dB. The spectrum of the first phase at
+slow_hot, the corner of the noise budget, is below. The ideal loop gives
+84.89 dB over the same four phases.
 
 .. image:: model_spectrum.png
 
@@ -418,8 +466,9 @@ loop gives 84.94 dB over the same four phases.
 threads, and draws its spectrum into build/. A planted fault aims at it:
 tests/faults/int1_ci1_unit.patch draws Ci1 as three Cs1 units a side
 instead of four, so a1 becomes 0.33 and the DAC weight of integrator 2 no
-longer fits. In a `signoff sim` run of a patched copy the model gave 79.58
-to 79.99 dB over the four corners, under the 80 dB row.
+longer fits. In the CI run of commit f497e39 the patched copy's model gave 79.07 dB
+at typ, 79.87 dB at slow_hot and 79.96 dB at fast_cold, under the 80 dB
+row, and 80.25 dB at slow_cold.
 
 mod_dc, the whole modulator on transistors, converts +0.25 FS for 200
 cycles after the reset hold of 18 rising clock edges. Its command first
@@ -443,25 +492,25 @@ int1_loop). A sinc2 mean of 200 cycles resolves the input only to about
 1e-4 FS, and two runs whose bitstreams part after the smallest difference
 give different means; 0.1 mV of y1 over 200 cycles is 2 uV at the input.
 
-The table gives the run at each corner from the CI run of commit b5e6ce9.
+The table gives the run at each corner from the CI run of commit f497e39.
 The mean error is \|sinc2 mean - 0.25\|, the gap is \|model mean -
 transistor mean\|, the estimate is the one above over the 200 cycles, and
 the peaks are the continuous maxima of the differential integrator outputs.
 The run time is the whole mod_dc command on one thread beside the short
-benches, about 1.3 minutes of block simulations and model included.
+benches, about 1.5 minutes of block simulations and model included.
 
 =========  ==========  ==========  =========  =========  =========  =========  ========  =========
 Corner     Sinc2 mean  Mean error  Gap        Estimate   int1 peak  int2 peak  Power     Run time
 =========  ==========  ==========  =========  =========  =========  =========  ========  =========
-typ        0.2502      0.0002 FS   0.0000 FS  0.24986    0.307 V    0.204 V    0.391 mW  33.7 min
-slow_hot   0.2498      0.0002 FS   0.0004 FS  0.24962    0.311 V    0.205 V    0.343 mW  33.3 min
-slow_cold  0.2459      0.0041 FS   0.0043 FS  0.24566    0.279 V    0.218 V    0.320 mW  34.4 min
-fast_cold  0.2502      0.0002 FS   0.0000 FS  0.24992    0.302 V    0.194 V    0.447 mW  35.1 min
+typ        0.2502      0.0002 FS   0.0002 FS  0.24991    0.307 V    0.203 V    0.396 mW  25.0 min
+slow_hot   0.2498      0.0002 FS   0.0002 FS  0.24985    0.312 V    0.211 V    0.347 mW  24.6 min
+slow_cold  0.2500      0.0000 FS   0.0000 FS  0.24986    0.286 V    0.222 V    0.324 mW  25.5 min
+fast_cold  0.2502      0.0002 FS   0.0002 FS  0.24993    0.302 V    0.195 V    0.453 mW  25.7 min
 =========  ==========  ==========  =========  =========  =========  =========  ========  =========
 
-The model's mean is 0.2502 at every corner. At slow_cold the transistors'
-mean and estimate are 0.0041 to 0.0043 FS low, the largest gap, less than
-half of the 0.01 FS row; the DC transfer below shows where it comes from.
+The model's mean is 0.2500 at every corner. The transistors' sinc2 means
+lie within 0.0002 FS of it, the resolution of a 200-cycle mean, and their
+estimates within 1.5e-4 FS of 0.25.
 
 .. image:: mod_dc.png
 
@@ -489,25 +538,24 @@ The DC transfer (`make transfer`) runs the same deck at five inputs from
 -0.6 to +0.6 FS, 60 cycles after release each, and takes each input's
 estimate. The offset is the estimate at 0 FS, the gain error the slope of
 the least-squares line less one, and the INL the residual after that line
-with the largest magnitude. The table gives the run of commit 3a21cba at
-typ and slow_cold, ten runs side by side on the 8 cores (about 19 minutes
+with the largest magnitude. The table gives the run of commit f497e39 at
+typ and slow_cold, ten runs side by side on the 8 cores (about 27 minutes
 each); the other corners were not run.
 
-=========  ================  ==========  ==================  =========
-Corner     Offset            Gain error  INL                 At input
-=========  ================  ==========  ==================  =========
-typ        +7.5e-5 FS        -4.2e-4     +4.8e-5 FS (24 uV)  0 FS
-           (+38 uV)
-slow_cold  -7.8e-4 FS        -6.9e-3     +4.6e-3 FS          -0.3 FS
-           (-390 uV)                     (2276 uV)
-=========  ================  ==========  ==================  =========
+=========  ================  ==========  ====================  =========
+Corner     Offset            Gain error  INL                   At input
+=========  ================  ==========  ====================  =========
+typ        -7.1e-5 FS        -4.1e-4     -6.8e-5 FS (-34 uV)   0 FS
+           (-36 uV)
+slow_cold  +6.3e-6 FS        -9.5e-4     +8.9e-5 FS (+44 uV)   +0.3 FS
+           (+3 uV)
+=========  ================  ==========  ====================  =========
 
-At typ the residual is within the 1e-4 FS (50 uV) goal. At slow_cold the
-error is S-shaped, +6.5e-3 FS at -0.3 FS and -6.5e-3 FS at +0.3 FS: the
-input transmission gate is nearly off near 0.6 V at ss, -40 C and 1.08 V,
-and Cs1 misses the input at the p1 fall by an amount that depends on the
-input (design review, R21). The switch is not yet repaired, and the goal
-is listed as transfer_inl in signoff/pending.
+Both residuals lie within the 1e-4 FS (50 uV) goal. The same deck with 1 fF
+instead of 2 fF on every node gave at typ an offset of +31 uV and a residual
+of +33 uV, so a few tens of microvolts is about what a 60-cycle estimate
+resolves. int1_sample measures the input sampling alone, at 13 inputs
+and every corner, and the model takes it in (above).
 
 .. image:: transfer.png
 

@@ -760,3 +760,99 @@ or-and and the multiplexer) from a few XSPICE primitives, with the cell's
 Liberty delay on the last one, and stops on any other cell by name. A test
 writes a small netlist with a compound cell, and the patched copy builds
 and fails the logic bench with 66 failures.
+
+42. Input sampling at slow_cold
+===============================
+
+At ss, -40 C and 1.08 V both devices of the input transmission gate (wn
+4 um, wp 8 um, gates on p1d and p1db) sit near threshold around mid-rail.
+One gate, fully driven with 10 mV across, measured 6.7 kohm at 0.50 V,
+18.7 kohm at 0.55 V and 9.4 kohm at 0.60 V, against 0.86 kohm at 0.35 V
+and 0.63 kohm at 0.85 V. Cs1's bottom plate starts every p1 at a reference level and
+settles to the input through the 10 kohm source and this resistance, so
+what it holds at the p1d fall depended on the input. int1_sample read
+errors of 1.3 to 16.7 mV after +vref, 10.7 mV peak-to-peak from a straight
+line (model bench of commit e5ff45d at slow_cold, a separate `signoff sim`
+run; 96 uV at typ). The loop turns this
+into the S-shaped DC transfer of section 9 and, for a tone, into its third
+harmonic. No bench showed it as a failure: the model had no input sampling
+term, its tone at 4.96 kHz put the third harmonic at 14.9 kHz outside the
+band, and mod_dc converts +0.25 FS only, where the 0.0041 FS error sat
+inside the mean and agreement rows. With the int1_sample curve in the model
+and the tone at 2.62 kHz, model.sndr_db at slow_cold was 52.36 dB (typ
+81.76 dB), in the same run.
+
+The input switches now keep the transmission gate and take their gates
+from clkboost, which follows p1d and p1db to the rails and about 3 ns
+later steps gn up and gp down by about 0.15 vdd through a capacitor, so
+that both devices stay on near mid-rail at 1.08 V while no device sees more
+than the kit's 1.6 V at 1.32 V. The steps that were tried, in separate
+runs of the single-ended network with ideal phases (exploration copies,
+not product benches) and then of int1_sample:
+
+- Ideal gate levels, NMOS alone 0.2 V beyond the rail: no gain, because the
+  PMOS is still weak above mid-rail. Both gates 0.15 to 0.2 V beyond their
+  rails: the bend falls below 60 uV and the model SNDR is unchanged.
+- A first booster timed from two inverters boosted before its pull-up had
+  reached vdd and left gn at 0.74 V at slow_cold; the boost is now timed by
+  a 29 kohm and 150 fF delay, as the clock generator's delays are.
+- Taking the step back as p1 falls made the DC-weighted bend 27 uV at
+  slow_cold in the exploration copy; taking it back as p1d falls, after
+  the top plate has opened, and with a smaller step, gave 4.6 uV.
+- With the 4 um and 8 um switches, int1_sample gave 79 uV peak-to-peak at
+  slow_cold and the model 81.17 dB there. A step of 0.17 vdd (1.55 V on
+  the switch gates at fast_cold) gave 51 uV. Switches twice as wide, with
+  the booster scaled to the load, gave 14 to 28 uV at 1.53 V.
+
+int1_caps used to reach Cs1 through the input switch with static phases.
+The boosted gate floats in a DC operating point, so at slow_cold it read
+a1 = 7e-5 and the model 14.77 dB; int1_caps now reaches Cs1 through the
+DAC switches. int1_sample's operating point fails at slow_cold without
+KLU, so it runs with KLU. Tightening it to vntol 1e-9 and chgtol 1e-17 moved
+the held errors by at most 0.1 mV, nearly a straight line, and doubled
+the run, so it keeps the default tolerances at reltol 1e-4. Reading a
+sample after -vref as the mirror of one after +vref halves its cycles,
+from 4.5 to 1.3 minutes a corner.
+
+With the mended switch the model bench's input sampling line, the
+noise-free loop with the measured curves less the same with their straight
+lines, read between -2.0e-11 and +1.7e-11 V^2 over the corners in the CI
+run of commit f497e39: a bend of 6 to 28 uV adds less than the scatter of
+two deterministic patterns. Scaled up in the loop, the slow_cold bend gave
+3.9e-11, 4.2e-11 and 4.3e-11 V^2 at 0.3, 0.8 and 2.8 mV peak-to-peak once
+scaled back by the square of the factor, and the common part of the two
+curves carried 3.2e-11 of it. The line now scales any bend below 1 mV up to
+1 mV. On the same block runs it reads 1.73e-11 V^2 at slow_hot and
+4.23e-11 at slow_cold, above its 1.0e-11 budget line, while the sum of the
+terms stays within 80 dB and model_sndr gives 81.95 dB at slow_cold.
+
+43. Whole-circuit run with the booster
+======================================
+
+The first mod_dc runs with clkboost stopped with "timestep too small" at
+fast_cold (cycle 39) and in one point of the slow_cold transfer (cycle 5),
+both in the nanoseconds after p1 rises. In a record of every node up to
+one of these stops, the fastest nodes were the comparator's regenerating
+outputs and the input of the clock generator's slow delay inverter for
+p1d, not the booster. rshunt (1 Tohm a node) let the fast_cold run through
+its 222 cycles, but another transfer point (slow_cold, -0.6 FS, cycle 18)
+stopped with it. With cshunt raised from 1 fF to 2 fF that point ran through
+20 cycles, as it did at trap integration, and the next CI run took all four
+corners through. Both shunts stay in the deck.
+
+The booster costs time: a 30-cycle copy of the typ transistor run took
+30515 accepted points, against 25801 for the circuit before the change and
+25736 with the wider switches driven from p1d and p1db directly, 18% more,
+and 358 s against 306 s for the circuit before, side by side. The extra points sit at the p1d edges and at the boost step 3 ns
+later; weaker step drivers, a faster reset of the delay node and a
+variant that starts the pull-up at p1 and steps 1 ns after p1d all gave
+30100 to 30700 points. In the CI run of commit 5b6bd4e each mod_dc command
+took about 51 minutes, near its 53-minute limit, so mod_dc now has 77. In
+the CI run of commit f497e39 the same commands took 24.6 to 25.7 minutes
+and the whole CI 147 core-minutes: the same deck's time moved by a factor
+of two between the two runs on this machine, and at the slower pace a
+two-core machine would need more than the 120 minutes that CI allows.
+
+In that CI run int1_step and int1_reset failed their operating points at
+slow_cold (the transient operating point stopped at ibias), as int1_sample
+had before it took KLU. Both now run with KLU.

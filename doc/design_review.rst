@@ -256,11 +256,10 @@ means the design has not been changed for it yet.
        between 0.5 and 0.6 V, and Cs1 misses the input by up to 12 mV at
        the p1 fall, which bends the DC transfer by millivolts.
      - high
-     - Later: a boosted or bootstrapped input switch, its residue spread
-       held at every corner and crossing.
-     - Measured now by the DC transfer (make transfer) at typ and
-       slow_cold, datasheet section 9; the residue row comes with the
-       switch.
+     - Switch gates boosted 0.15 vdd beyond the rails (clkboost); the
+       model takes the held-voltage curve, with a 2.62 kHz tone so that
+       the third harmonic lies in band.
+     - The int1_sample rows at every corner and crossing; model_sndr.
    * - R22
      - Rz is a fixed rppd while 1/gm2 moves about twice over PVT;
        ota1_pm is 57.1 deg at ff, 105 C, 1.08 V.
@@ -348,8 +347,9 @@ means the design has not been changed for it yet.
      - Even an ideal input switch leaves a linear residue behind the
        source, and a boosted switch can exceed the device model's limits.
      - high
-     - Later: the residue spread judged, the boost bounded.
-     - Not yet covered.
+     - The spread from a straight line is judged; the boost scales with
+       the supply.
+     - int1_sample_spread and int1_gate_stress (1.6 V) at every corner.
    * - R36
      - A chop toggle or any cell that acts on every cycle behind a bridge
        would slow the run and stand as an ideal delay.

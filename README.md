@@ -34,17 +34,16 @@ rows come from the behavioural model of the loop (model/), whose parameters
 are block simulations at the same corner through the same netlists. The
 logic rows come from the control block's RTL and from its layout routed by
 the stock OpenROAD flow. Every figure below comes from the whole CI run of
-commit b5e6ce9 (`bash .ci/run` in a clean clone with an empty HOME, both
-configurations, 39.7 minutes on 8 cores) at the four sign-off corners
-unless the row names fewer; the CI run of commit 2df32a6 gave the same
-figure for every row.
+commit f497e39 (`bash .ci/run` in a clean clone with an empty HOME, both
+configurations, 29.9 minutes on 8 cores) at the four sign-off corners
+unless the row names fewer.
 Rows marked (schematic) read OTA1's schematic sub-blocks, because a bench
 cannot probe a device of the flat extraction. The common-mode loop benches
 break OTA1's two loops in ota1_open, the same extraction with both loops
 ending on ports (layout/break_loops.py). Locked rows carry the
 specification's limits, and the other rows are the project's own.
-signoff/modulator.toml and the locked limits hold 60 rows (20 locked, two
-of them stretch rows, and 40 the project's own), and signoff/ota1.toml
+signoff/modulator.toml and the locked limits hold 63 rows (20 locked, two
+of them stretch rows, and 43 the project's own), and signoff/ota1.toml
 holds the drawn OTA1's locked row and three rows of the project's own. The
 table gives every row with its worst figure (for a window, the range over
 the corners), where it occurs, and the netlist that made it. The offset
@@ -52,31 +51,34 @@ rows give the larger side of |mean| + 3 sigma.
 
 | Row | Limit | Figure | Where | Bench | Netlist |
 |-----|-------|--------|-------|-------|---------|
-| int1_settle (locked) | at most 180 ns | 152.7 ns | slow_hot | int1_step | extracted OTA1, other blocks schematic |
+| int1_settle (locked) | at most 180 ns | 152.9 ns | slow_hot | int1_step | extracted OTA1, other blocks schematic |
 | ota1_pm (locked) | at least 55 deg | 71.0 deg | slow_hot | int1_loop | extracted OTA1, other blocks schematic |
 | ota1_pm_drawn (locked, signoff/ota1.toml) | at least 55 deg | 70.3 deg | slow_hot | OTA1 alone with its feedback capacitors (ota1_drawn_loop) | extracted OTA1 alone |
-| ota1_offset (locked) | \ | 1.12 mV | typ, 30 samples | 0.99 mV | typ, 30 samples | ota1_offset | extracted OTA1 |
+| ota1_offset (locked) | at most 6 mV | 1.12 mV | typ, 30 samples | ota1_offset | extracted OTA1 |
 | ota1_offset_stretch (stretch) | at most 3 mV | 1.12 mV | typ, 30 samples | ota1_offset | extracted OTA1 |
 | ota1_cmfb_pm (locked) | at least 45 deg | 63.5 deg | fast_cold | ota1_cm_loop | extracted OTA1 (ota1_open), other blocks schematic |
 | ota2_pm (locked) | at least 55 deg | 64.3 deg | slow_cold | int2_loop | schematic |
 | ota2_cmfb_pm (locked) | at least 45 deg | 67.7 deg | slow_hot | ota2_cm_loop | schematic |
 | mod_mean_typ (locked) | at most 0.02 FS | 0.0002 FS | typ | mod_dc | extracted OTA1, other blocks schematic |
-| mod_mean (locked) | at most 0.03 FS | 0.0041 FS | slow_cold | mod_dc | extracted OTA1, other blocks schematic |
-| int1_swing (locked) | at most 0.4 V | 0.311 V | slow_hot | mod_dc | extracted OTA1, other blocks schematic |
-| int2_swing (locked) | at most 0.4 V | 0.218 V | slow_cold | mod_dc | extracted OTA1, other blocks schematic |
-| power (locked) | at most 1.2 mW | 0.391 mW | typ | mod_dc | extracted OTA1, other blocks schematic |
-| model_sndr (locked) | at least 80 dB | 81.90 dB | slow_hot | model | model, parameters from the extracted OTA1 and the other schematics |
-| model_sndr_stretch (stretch) | at least 86 dB | 81.90 dB, missed | slow_hot | model | model, parameters from the extracted OTA1 and the other schematics |
-| model_agreement (locked) | at most 0.01 FS | 0.0043 FS | slow_cold | mod_dc | model against the transistor run above |
+| mod_mean (locked) | at most 0.03 FS | 0.0002 FS | typ, slow_hot, fast_cold | mod_dc | extracted OTA1, other blocks schematic |
+| int1_swing (locked) | at most 0.4 V | 0.312 V | slow_hot | mod_dc | extracted OTA1, other blocks schematic |
+| int2_swing (locked) | at most 0.4 V | 0.222 V | slow_cold | mod_dc | extracted OTA1, other blocks schematic |
+| power (locked) | at most 1.2 mW | 0.396 mW | typ | mod_dc | extracted OTA1, other blocks schematic |
+| model_sndr (locked) | at least 80 dB | 81.91 dB | fast_cold | model | model, parameters from the extracted OTA1 and the other schematics |
+| model_sndr_stretch (stretch) | at least 86 dB | 81.91 dB, missed | fast_cold | model | model, parameters from the extracted OTA1 and the other schematics |
+| model_agreement (locked) | at most 0.01 FS | 0.0002 FS | typ, slow_hot, fast_cold | mod_dc | model against the transistor run above |
 | logic_bench (locked) | 0 failures | 0 | RTL | logic_bench | RTL in Icarus |
 | logic_reset (locked) | 0 unknown outputs | 0 | RTL | logic_bench | RTL in Icarus |
 | logic_route (locked) | 0 violations | 0 | routed layout | logic_flow | routed sd_ctrl, OpenROAD flow |
 | logic_setup (locked) | at least 0 ns | 0.44 ns | slow Liberty, 5% derate | logic_flow | routed sd_ctrl, OpenROAD flow |
 | logic_hold (locked) | at least 0 ns | 0.127 ns | fast Liberty, 5% derate | logic_flow | routed sd_ctrl, OpenROAD flow |
 | int1_sum_dip | at most 0.2 V | 0.126 V | typ | int1_step | extracted OTA1, other blocks schematic |
+| int1_sample_spread | at most 250 uV | 27.8 uV | slow_cold | int1_sample | extracted OTA1, other blocks schematic |
+| int1_gate_stress | at most 1.6 V | 1.535 V | fast_cold | int1_sample | extracted OTA1, other blocks schematic |
+| int1_gate_off | at least 1 ns | 2.57 ns | fast_cold | int1_sample | extracted OTA1, other blocks schematic |
 | int1_reset_tail | at least 50 mV | 140 mV | slow_hot | int1_reset | schematic, OTA1 from its sub-blocks |
-| int1_reset_sum | at most 10 mV | 6.05 mV | slow_hot | int1_reset | schematic, OTA1 from its sub-blocks |
-| int1_loop_op | at most 10 mV | 6e-11 mV | slow_cold | int1_loop | extracted OTA1, other blocks schematic |
+| int1_reset_sum | at most 10 mV | 6.04 mV | slow_hot | int1_reset | schematic, OTA1 from its sub-blocks |
+| int1_loop_op | at most 10 mV | 1.7e-13 mV | slow_hot | int1_loop | extracted OTA1, other blocks schematic |
 | ota1_sat | at least 50 mV | 90.1 mV | slow_hot | ota1_op | OTA1 schematic sub-blocks |
 | ota1_iq | 15.5 to 55.6 uA | 25.3 to 28.6 uA | all corners | ota1_op | OTA1 schematic sub-blocks |
 | ota1_gain | at least 60 dB | 62.7 dB | slow_hot | ota1_op | extracted OTA1 |
@@ -105,8 +107,8 @@ rows give the larger side of |mean| + 3 sigma.
 | bias_ib2 | 9 to 11 uA | 9.65 to 10.03 uA | all corners | bias_op | schematic |
 | bias_start | 9 to 11 uA | 9.65 to 10.03 uA | all corners | bias_op | schematic |
 | bias_power | at most 80 uW | 61.8 uW | fast_cold | bias_op | schematic |
-| int2_loop_op | at most 10 mV | 1.7e-10 mV | slow_cold | int2_loop | extracted OTA1, other blocks schematic |
-| ota2_cm_split | at most 1 mV | 0.038 mV | typ | ota2_cm_loop | extracted OTA1, other blocks schematic |
+| int2_loop_op | at most 10 mV | 5.6e-14 mV | typ | int2_loop | extracted OTA1, other blocks schematic |
+| ota2_cm_split | at most 1 mV | 9.4e-6 mV | typ | ota2_cm_loop | extracted OTA1, other blocks schematic |
 | ota2_sat | at least 50 mV | 90.8 mV | slow_hot | ota2_op | schematic |
 | ota2_supply | at most 100 uA | 47.0 uA | fast_cold | ota2_op | schematic |
 | ota2_gain | at least 48 dB | 51.5 dB | slow_hot | ota2_op | schematic |
@@ -117,10 +119,15 @@ rows give the larger side of |mean| + 3 sigma.
 | int2_cm_return | -10 to 10 mV | 0.25 mV | slow_hot | int2_cm | schematic |
 
 The model's SNDR at each corner, the mean of four tone phases of 2^16
-points with a -6 dBFS tone, is 82.51 dB at typ, 81.90 dB at slow_hot,
-82.91 dB at slow_cold and 82.22 dB at fast_cold (model bench, the same CI run). Each noise
+points with a -6 dBFS tone at 2.62 kHz, is 82.52 dB at typ, 82.09 dB at
+slow_hot, 81.95 dB at slow_cold and 81.91 dB at fast_cold (model bench, the
+same CI run). Each sample in the model carries the error with which Cs1
+holds the input, from int1_sample at the same corner, whose residue after a
+straight line is 5.7 to 27.8 uV peak-to-peak over the corners. Each noise
 term beside its budget line and every parameter of the model are in the
-datasheet, sections 6 and 9.
+datasheet, sections 6 and 9; the input sampling line exceeds its budget at
+slow_hot and slow_cold (signoff/pending, sampling_budget) while the sum
+stays within 80 dB.
 
 The whole-circuit run, mod_dc, converts +0.25 FS for 200 cycles after the
 18-edge reset hold, after the block simulations and the model at the same
@@ -135,20 +142,21 @@ the whole command, block simulations included.
 
 | Corner | Sinc2 mean | Mean error | Model mean | Gap | Estimate | int1 peak | int2 peak | Power | Run time |
 |--------|-----------|------------|------------|-----|----------|-----------|-----------|-------|----------|
-| typ | 0.2502 | 0.0002 FS | 0.2502 | 0.0000 FS | 0.24986 | 0.307 V | 0.204 V | 0.391 mW | 33.7 min |
-| slow_hot | 0.2498 | 0.0002 FS | 0.2502 | 0.0004 FS | 0.24962 | 0.311 V | 0.205 V | 0.343 mW | 33.3 min |
-| slow_cold | 0.2459 | 0.0041 FS | 0.2502 | 0.0043 FS | 0.24566 | 0.279 V | 0.218 V | 0.320 mW | 34.4 min |
-| fast_cold | 0.2502 | 0.0002 FS | 0.2502 | 0.0000 FS | 0.24992 | 0.302 V | 0.194 V | 0.447 mW | 35.1 min |
+| typ | 0.2502 | 0.0002 FS | 0.2500 | 0.0002 FS | 0.24991 | 0.307 V | 0.203 V | 0.396 mW | 25.0 min |
+| slow_hot | 0.2498 | 0.0002 FS | 0.2500 | 0.0002 FS | 0.24985 | 0.312 V | 0.211 V | 0.347 mW | 24.6 min |
+| slow_cold | 0.2500 | 0.0000 FS | 0.2500 | 0.0000 FS | 0.24986 | 0.286 V | 0.222 V | 0.324 mW | 25.5 min |
+| fast_cold | 0.2502 | 0.0002 FS | 0.2500 | 0.0002 FS | 0.24993 | 0.302 V | 0.195 V | 0.453 mW | 25.7 min |
 
 The same deck with every kit cell of sd_ctrl on transistors (`make
 typ-gates`, a separate run of commit 7f47b3c at typ beside the mixed run)
 gave the estimate 0.2498620 FS against the mixed run's 0.2498634 FS, 1.4e-6
 FS apart, while the sinc2 means (0.2500 and 0.2502) differ by the
 resolution of a 200-cycle mean because the bitstreams part after release.
-The DC transfer (`make transfer`, a separate run of commit 3a21cba) gives
-at typ an offset of +38 uV, a gain error of -4.2e-4 and a residual after a
-straight line of 24 uV, within the 50 uV goal; at slow_cold the residual is
-2276 uV, from the input switch (datasheet, section 9).
+The DC transfer (`make transfer`, a separate run of commit f497e39) gives
+at typ an offset of -36 uV, a gain error of -4.1e-4 and a residual after a
+straight line of 34 uV, and at slow_cold +3 uV, -9.5e-4 and 44 uV, both
+within the 50 uV goal (datasheet, section 9); slow_hot and fast_cold were
+not run.
 
 
 ## 2. Tools
@@ -184,7 +192,7 @@ Run the whole modulator on transistors at the typical corner:
 
 `make typ` runs mod_dc: the same block simulations and the model's DC
 mean, then the 222-cycle transistor run with the idle logic of sd_ctrl
-event-driven, which takes about 20 minutes on one thread and prints
+event-driven, which takes about 25 minutes on one thread and prints
 nothing until it ends. It says so when it starts.
 Its figures print at the end and stay in
 build/signoff/modulator.sim.mod_dc/spec/table.md, with the transistor
@@ -203,8 +211,8 @@ It runs the mod_dc deck at -0.6, -0.3, 0, +0.3 and +0.6 FS for 60 cycles
 after release, five runs side by side a corner, prints offset, gain error
 and the residual after a straight line in FS and uV, and draws
 doc/transfer.png. Its figures stay in build/transfer/spec/table.md. The same
-run with every kit cell of sd_ctrl on transistors, about 50 minutes at typ,
-is
+run with every kit cell of sd_ctrl on transistors (49 minutes at typ in a
+run of commit 7f47b3c, before the input switches were boosted) is
 
     make typ-gates
 
@@ -254,8 +262,8 @@ The folders below hold the design and its verification.
 ## 5. Run times
 
 mod_dc runs its 222 cycles (two idle, 18 held in reset, 200 converting, a
-little spare) with second-order gear, reltol 1e-4, KLU, a 5 ns maximum step
-and 1 fF on every node, the same at every corner. The idle part of sd_ctrl
+little spare) with second-order gear, reltol 1e-4, KLU, a 5 ns maximum step,
+2 fF and 1 Tohm on every node, the same at every corner. The idle part of sd_ctrl
 (the synchroniser, the counter and their gates) runs in ngspice's
 event-driven simulator, written from the same Yosys netlist by
 flow/json_to_mixed.py; every kit cell that drives a pin of sd_ctrl, reads
@@ -263,46 +271,53 @@ clk, q or p2d, or is a latch stays on transistors, and with the reset path
 behind its clock gate no bridge sees an edge while the loop converts. Any
 XSPICE instance makes ngspice lower trtol from 7 to 1 for the whole
 circuit, which nearly doubled the accepted points; mod_dc.sp keeps 7 with
-`set xtrtol=7` (design notes, section 38). Before the transistor run, the
-block simulations that the model needs take about 1.3 to 1.5 minutes on two
-threads. In the CI run of commit b5e6ce9 the transistor runs took 32.2 to 33.9
-minutes on one thread each beside the short benches, and the whole mod_dc
-command 33.3 to 35.1 minutes; mod_dc has 53 minutes, 1.5 times the slowest. The same deck with every
-kit cell on transistors took 49.1 minutes at typ in a separate run
-(`make typ-gates`), 2.4 times as long, and the first cut's runs at trap
-integration were not tried again.
+`set xtrtol=7` (design notes, section 38). The boosted gates of the input
+switches add about 18% accepted points (design notes, section 43). Before
+the transistor run, the block simulations that the model needs take about
+1.5 minutes on two threads. In the CI run of commit f497e39 the transistor
+runs took 23.1 to 24.1 minutes on one thread each beside the short
+benches, and the whole mod_dc command 24.6 to 25.7 minutes; in the CI run
+of commit 5b6bd4e, the same deck on the same machine, each command took
+about 51 minutes, so mod_dc has 77 minutes, 1.5 times that. The same deck
+before the boosted switches, with every kit cell on transistors, took
+49.1 minutes at typ in a separate run (`make typ-gates`, commit 7f47b3c),
+2.4 times as long as the mixed run beside it, and the first cut's runs at
+trap integration were not tried again.
 
-The model bench takes about 3 minutes a corner. The logic_flow bench runs
+The model bench takes about 2 minutes a corner. The logic_flow bench runs
 sd_ctrl through the OpenROAD flow in about 80 s on one thread.
 
 The whole of CI (build, layout and extraction, tests, and both sign-offs
 with their planted faults) runs the four mod_dc corners in parallel with the
 short benches, and then the faults, two cores each. Its run of commit
-b5e6ce9 in a clean clone with an empty HOME took 39.7 minutes on 8 cores
-and 170 core-minutes of CPU time (user and system time of the whole
-process tree, from /usr/bin/time), of which the four mod_dc corners took
-about 136. The run of commit 2df32a6, the same way and with the same
-figures, took 26.6 minutes (1598 s) on 8 cores and 122 core-minutes, with
-the mod_dc corners at 22.2 to 23.5 minutes: the same deck's time moves by
-half from one run to another on this machine. On two cores the slower run's
-work would take at least 85 minutes, within the 120 minutes that CI allows. .ci/run prints its wall time on its
-last line.
+f497e39 in a clean clone with an empty HOME took 29.9 minutes (1794 s) on
+8 cores and 147 core-minutes of CPU time (user and system time of the
+whole process tree, from /usr/bin/time), about 100 of them the four mod_dc
+commands on one thread each. On two cores that work needs at least 74 minutes, within
+the 120 minutes that CI allows; but the same deck's time has moved by a
+factor of two from one run to another on this machine (25 and 51 minutes
+a mod_dc command), and with the mod_dc commands at the slower pace two
+cores would need at least 125 minutes (signoff/pending, ci_time). .ci/run prints its wall time on
+its last line.
 
 ## 6. Open items
 
 signoff/pending lists every row and part that is not met or not built, and
 CI prints it. Every row of both configurations is met in the CI run of
 section 1, and both end SIGNOFF PASS. The project's goals beyond the
-specification that are not met are listed: the DC transfer's residual at
-slow_cold (transfer_inl), the comparator and clock-generator benches that
-still hold stand-ins, and the drawn loop's 1 ohm switches. The stretch row
-model_sndr_stretch (81.90 dB against 86 dB) is missed, printed and
-gates nothing: 86 dB is out of reach for this loop with 2 pF, chopped or
-not, because kT/C of 2 pF alone limits the SNDR to 85.8 dB at 105 C and
-quantization alone to 84.8 to 85.2 dB. The list also holds the crossing
-runs outside CI (`make crossings`, doc/crossings.md), which miss rows of
-the bias block and OTA2 there, the extraction's floating resistor bodies,
-and what was found in files that the project does not edit.
+specification that are not met are listed: the DC transfer's residual,
+within its goal at typ and slow_cold but not yet run at slow_hot and
+fast_cold (transfer_inl), the noise budget's input sampling line, above its
+budget at slow_hot and slow_cold (sampling_budget), the comparator and
+clock-generator benches that still hold stand-ins, and the drawn loop's
+1 ohm switches. The stretch row model_sndr_stretch (81.91 dB against 86 dB)
+is missed, printed and gates nothing: 86 dB is out of reach for this loop
+with 2 pF, chopped or not, because kT/C of 2 pF alone limits the SNDR to
+85.8 dB at 105 C and quantization alone to 84.6 to 84.9 dB. The list also
+holds the CI time on two cores (ci_time), the crossing runs outside CI
+(`make crossings`, doc/crossings.md), which miss rows of the bias block and
+OTA2 there, the extraction's floating resistor bodies, and what was found
+in files that the project does not edit.
 
 The other documents are doc/datasheet.rst, doc/design_review.rst (the plan
 review with the bench that covers each case), doc/design_notes.rst (each

@@ -5,27 +5,31 @@ flow/crossings.toml`, with the extracted OTA1. The corners are fast_hot_low (ff,
 1.08 V, 105 C, best-case passives), fast_passives_slow (ss, 1.08 V, -40 C,
 best-case passives) and slow_passives_fast (ff, 1.32 V, -40 C, worst-case
 passives). Every row of the shortest bench of each block, of the OTA1 noise
-bench and of the four loop benches is listed, missed rows too. The
+bench, of the four loop benches and of the input sampling bench is listed,
+missed rows too. The
 bandwidth row is a typical-corner budget and is shown for information only.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| First integrator settling to 0.1% of a full-scale step (OTA1 extracted once drawn) | at most 180 | 143.51 | ns | slow_passives_fast | 101.82 | 143.51 | met on the schematic |
-| OTA1 phase margin in its integrator feedback (extracted once drawn) | at least 55 | 57.141 | deg | fast_hot_low | 57.141 | 91.721 | met on the schematic |
-| OTA1 common-mode feedback loop phase margin | at least 45 | 59.408 | deg | fast_hot_low | 59.408 | 62.918 | met on the schematic |
+| First integrator settling to 0.1% of a full-scale step (OTA1 extracted once drawn) | at most 180 | 143.48 | ns | slow_passives_fast | 101.51 | 143.48 | met on the schematic |
+| OTA1 phase margin in its integrator feedback (extracted once drawn) | at least 55 | 57.992 | deg | fast_hot_low | 57.992 | 91.043 | met on the schematic |
+| OTA1 common-mode feedback loop phase margin | at least 45 | 60.682 | deg | fast_hot_low | 60.682 | 66.48 | met on the schematic |
 | OTA2 phase margin in its integrator feedback | at least 55 | 62.239 | deg | fast_passives_slow | 62.239 | 67.749 | met on the schematic |
 | OTA2 switched-capacitor common-mode loop phase margin | at least 45 | 68.232 | deg | slow_passives_fast | 68.232 | 70.593 | met on the schematic |
-| First-integrator summing node below vcmi through the full-scale step | at most 0.2 | 0.11482 | V | fast_hot_low | 0.064422 | 0.11482 | met on the schematic |
-| First-integrator summing nodes from vcmi in the loop bench operating point | at most 10 | 6.9944e-12 | mV | slow_passives_fast | 5.5511e-14 | 6.9944e-12 | met on the schematic |
-| Least Vds - Vdsat over the OTA1 devices | at least 50 | 71.969 | mV | fast_hot_low | 71.969 | 184.75 | met on the schematic |
-| OTA1 output-stage quiescent current, within 2 times of typical (27.8 uA), and at least 15.5 uA | at least 15.5, at most 55.6 | 26.383 | uA | fast_passives_slow | 26.383 | 28.649 | met on the schematic |
-| OTA1 DC gain | at least 60 | 62.31 | dB | fast_hot_low | 62.31 | 66.132 | met on the schematic |
-| OTA1 loaded unity-gain bandwidth at typical | at least 18, at most 22 | 59.782 | MHz | slow_passives_fast | 16.382 | 59.782 | missed on the schematic |
-| OTA1 differential slew rate | at least 10 | 12.213 | V/us | slow_passives_fast | 12.213 | 14.772 | met on the schematic |
-| OTA1 supply current with both CMFB loops | at most 250 | 236.02 | uA | slow_passives_fast | 213.92 | 236.02 | met on the schematic |
-| OTA1 input thermal noise density (.noise, an estimate for the clocked circuit) | at most 11 | 10.415 | nV/rtHz | fast_hot_low | 7.0533 | 10.415 | met |
-| OTA1 input noise density at 1 kHz, flicker (.noise, an estimate for the clocked circuit) | at most 90 | 74.918 | nV/rtHz | fast_hot_low | 57.825 | 74.918 | met |
-| rppd thermal noise against 4kTR in the noise bench | at least 0.9, at most 1.1 | 1 |  | fast_passives_slow | 1 | 1 | met |
+| First-integrator summing node below vcmi through the full-scale step | at most 0.2 | 0.11456 | V | fast_hot_low | 0.066403 | 0.11456 | met on the schematic |
+| Input held on Cs1 at the p1d fall, peak-to-peak from a straight line over -0.6 to +0.6 FS | at most 250 | 59.703 | uV | fast_passives_slow | 2.8922 | 59.703 | met on the schematic |
+| Largest voltage across an input switch device or its boosted gate drive, against the kit's 1.6 V device limit | at most 1.6 | 1.5356 | V | slow_passives_fast | 1.2508 | 1.5356 | met on the schematic |
+| Both boosted input switch gates off before p2 rises | at least 1 | 2.6852 | ns | fast_hot_low | 2.6852 | 3.7185 | met on the schematic |
+| First-integrator summing nodes from vcmi in the loop bench operating point | at most 10 | 5.5511e-14 | mV | fast_passives_slow | 2.7756e-14 | 5.5511e-14 | met on the schematic |
+| Least Vds - Vdsat over the OTA1 devices | at least 50 | 72.919 | mV | fast_hot_low | 72.919 | 185.49 | met on the schematic |
+| OTA1 output-stage quiescent current, within 2 times of typical (27.8 uA), and at least 15.5 uA | at least 15.5, at most 55.6 | 24.676 | uA | fast_passives_slow | 24.676 | 29.333 | met on the schematic |
+| OTA1 DC gain | at least 60 | 62.286 | dB | fast_hot_low | 62.286 | 66.103 | met on the schematic |
+| OTA1 loaded unity-gain bandwidth at typical | at least 18, at most 22 | 62.498 | MHz | slow_passives_fast | 16.602 | 62.498 | missed on the schematic |
+| OTA1 differential slew rate | at least 10 | 12.515 | V/us | slow_passives_fast | 12.515 | 14.61 | met on the schematic |
+| OTA1 supply current with both CMFB loops | at most 250 | 241.28 | uA | slow_passives_fast | 201.25 | 241.28 | met on the schematic |
+| OTA1 input thermal noise density (.noise, an estimate for the clocked circuit) | at most 11 | 10.352 | nV/rtHz | fast_hot_low | 7.0066 | 10.352 | met on the schematic |
+| OTA1 input noise density at 1 kHz, flicker (.noise, an estimate for the clocked circuit) | at most 90 | 74.98 | nV/rtHz | fast_hot_low | 57.891 | 74.98 | met on the schematic |
+| rppd thermal noise against 4kTR in the noise bench | at least 0.9, at most 1.1 | 1 |  | fast_passives_slow | 1 | 1 | met on the schematic |
 | Comparator decision for a 1 mV input after p1 rises | at most 20 | 2.2409 | ns | fast_passives_slow | 0.7952 | 2.2409 | met on the schematic |
 | Comparator decides the right sign for +-1 mV and +-0.4 V | at least 1 | 1 |  | fast_hot_low | 1 | 1 | met on the schematic |
 | Comparator decides +-1 mV against a previous decision at -+0.4 V | at least 1 | 1 |  | fast_hot_low | 1 | 1 | met on the schematic |
@@ -41,12 +45,12 @@ bandwidth row is a typical-corner budget and is shown for information only.
 | Bias current sunk from OTA2 | at least 9, at most 11 | 9.4298 | uA | fast_passives_slow | 9.4298 | 10.262 | met on the schematic |
 | OTA2 bias current after a supply ramp | at least 9, at most 11 | 9.4298 | uA | fast_passives_slow | 9.4298 | 10.262 | met on the schematic |
 | Bias power with vcmo and vcmi, bench current included | at most 80 | 60.307 | uW | slow_passives_fast | 45.15 | 60.307 | met on the schematic |
-| Second-integrator summing nodes from vcmi in the loop bench operating point | at most 10 | 2.5646e-11 | mV | slow_passives_fast | 5.5511e-14 | 2.5646e-11 | met on the schematic |
-| Common-mode loop bench, split cell against whole cell | at most 1 | 3.4758e-05 | mV | slow_passives_fast | 6.8241e-06 | 3.4758e-05 | met on the schematic |
+| Second-integrator summing nodes from vcmi in the loop bench operating point | at most 10 | 7.8826e-12 | mV | fast_hot_low | 2.7756e-14 | 7.8826e-12 | met on the schematic |
+| Common-mode loop bench, split cell against whole cell | at most 1 | 1.5097e-05 | mV | slow_passives_fast | 6.5617e-06 | 1.5097e-05 | met on the schematic |
 | Least Vds - Vdsat over the OTA2 devices | at least 50 | 26.211 | mV | fast_hot_low | 26.211 | 164.69 | missed on the schematic |
 | OTA2 supply current with its CMFB | at most 100 | 48.092 | uA | slow_passives_fast | 42.146 | 48.092 | met on the schematic |
 | OTA2 DC gain | at least 48 | 52.232 | dB | fast_hot_low | 52.232 | 56.745 | met on the schematic |
-| Second-integrator input weight a2 (Cs2/Ci2) | at least 0.49, at most 0.51 | 0.50048 |  | slow_passives_fast | 0.49985 | 0.50048 | met on the schematic |
-| Second-integrator DAC weight b2 (Cd2/Ci2) | at least 0.245, at most 0.255 | 0.25084 |  | fast_passives_slow | 0.25053 | 0.25084 | met on the schematic |
-| Second-integrator step error 150 ns after p2 rises | at most 0.5 | 0.0095385 | % | fast_passives_slow | 0.00022186 | 0.0095385 | met on the schematic |
-| Second-integrator summing node dip below vcmi at p2d | at least -200 | -113.2 | mV | slow_passives_fast | -113.2 | -103.75 | met on the schematic |
+| Second-integrator input weight a2 (Cs2/Ci2) | at least 0.49, at most 0.51 | 0.49953 |  | fast_hot_low | 0.49953 | 0.50024 | met on the schematic |
+| Second-integrator DAC weight b2 (Cd2/Ci2) | at least 0.245, at most 0.255 | 0.2508 |  | slow_passives_fast | 0.25052 | 0.2508 | met on the schematic |
+| Second-integrator step error 150 ns after p2 rises | at most 0.5 | 0.013488 | % | fast_hot_low | 0.0090856 | 0.013488 | met on the schematic |
+| Second-integrator summing node dip below vcmi at p2d | at least -200 | -124.09 | mV | slow_passives_fast | -124.09 | -101.45 | met on the schematic |
