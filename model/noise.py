@@ -87,7 +87,12 @@ def straight_sampling(parameters):
     return dataclasses.replace(p, sample_high=lines[0], sample_low=lines[1])
 
 
-def loop_errors(parameters, seed=0, quantization_noise=None):
+def quiet_straight(parameters):
+    """The noise-free loop with straight sampling lines, the reference of the two terms below."""
+    return straight_sampling(dataclasses.replace(parameters, noise=False))
+
+
+def loop_errors(parameters, seed=0, quantization_noise=None, straight_noise=None):
     """In-band noise of a run with every non-ideality but no noise source, less quantization.
 
     The input sampling errors enter as their straight lines, whose offset,
@@ -97,11 +102,12 @@ def loop_errors(parameters, seed=0, quantization_noise=None):
     """
     if quantization_noise is None:
         quantization_noise = quantization(parameters, seed)
-    quiet = dataclasses.replace(straight_sampling(parameters), noise=False)
-    return mean_noise(quiet, seed) - quantization_noise
+    if straight_noise is None:
+        straight_noise = mean_noise(quiet_straight(parameters), seed)
+    return straight_noise - quantization_noise
 
 
-def input_sampling(parameters, seed=0):
+def input_sampling(parameters, seed=0, straight_noise=None):
     """In-band noise that the bend of the input sampling errors adds.
 
     The noise-free loop with the measured curves less the same loop with
@@ -114,28 +120,30 @@ def input_sampling(parameters, seed=0):
     p = parameters
     if p.sample_inputs is None:
         return 0.0
-    inputs = np.asarray(p.sample_inputs, dtype=float)
-    bends = [deviations(inputs, curve) for curve in (p.sample_high, p.sample_low)]
+    straight = quiet_straight(p)
+    bends = [p.sample_high - straight.sample_high, p.sample_low - straight.sample_low]
     spread = max(float(np.ptp(bend)) for bend in bends)
     if spread < FLAT_BEND:
         return 0.0
     factor = max(1.0, MAGNIFIED_BEND / spread)
-    straight = straight_sampling(dataclasses.replace(p, noise=False))
+    if straight_noise is None:
+        straight_noise = mean_noise(straight, seed)
     scaled = dataclasses.replace(straight, sample_high=straight.sample_high + factor * bends[0],
                                  sample_low=straight.sample_low + factor * bends[1])
-    return (mean_noise(scaled, seed) - mean_noise(straight, seed)) / factor ** 2
+    return (mean_noise(scaled, seed) - straight_noise) / factor ** 2
 
 
 def terms(parameters, seed=0):
     """Each term and its budget line (V^2), with their totals."""
     quantization_noise = quantization(parameters, seed)
+    straight_noise = mean_noise(quiet_straight(parameters), seed)
     values = {
         "quantization":  quantization_noise,
         "ktc":           ktc(parameters),
         "ota1_thermal":  ota1_thermal(parameters),
         "ota1_flicker":  ota1_flicker(parameters),
-        "loop_errors":   loop_errors(parameters, seed, quantization_noise),
-        "input_sampling": input_sampling(parameters, seed),
+        "loop_errors":   loop_errors(parameters, seed, quantization_noise, straight_noise),
+        "input_sampling": input_sampling(parameters, seed, straight_noise),
     }
     found = {name: (value, BUDGET[name]) for name, value in values.items()}
     found["total"] = (sum(values.values()), ALLOWED)
