@@ -202,9 +202,8 @@ in p2 at the four corners are shown below.
 
 The model bench prints every in-band noise term, referred to the input for
 a -6 dBFS tone (signal power 31.25 mV^2), beside its budget line. The table
-gives them at the four corners from the CI run of commit f497e39, with the
-input sampling line as model/noise.py now reckons it from the block runs of
-that CI run (below). The OTA1 lines use the extracted OTA1's .noise
+gives them at the four corners from the CI run of commit 84bdcc0 (the same
+block figures as that of f497e39). The OTA1 lines use the extracted OTA1's .noise
 spectrum and are estimates, because ngspice has no periodic noise analysis.
 The budget lines, set at slow_hot, add up to 3.125e-10 V^2, the binding
 80 dB.
@@ -242,7 +241,7 @@ The input sampling line is what the bend of int1_sample's curves, their
 residue after a straight line (17.8 to 27.8 uV peak-to-peak, 5.7 uV at
 fast_cold), adds to the same noise-free loop. Taken as it is, that
 difference lies within the patterns' scatter and came out between
--2.0e-11 and +1.7e-11 V^2 in the model bench of the CI run. The bend is
+-2.0e-11 and +1.7e-11 V^2 in the model bench of the CI run of f497e39. The bend is
 therefore scaled up to 1 mV peak-to-peak and its noise scaled back down by
 the square of the factor. At slow_cold the bend scaled to 0.3, 0.8 and
 2.8 mV gave 3.9e-11 to 4.3e-11 V^2 (a separate run of the model's loop on
