@@ -36,8 +36,8 @@ logic rows come from the control block's RTL and from its layout routed by
 the stock OpenROAD flow. Every figure below comes from the whole CI run of
 commit f497e39 (`bash .ci/run` in a clean clone with an empty HOME, both
 configurations, 29.9 minutes on 8 cores) at the four sign-off corners
-unless the row names fewer; the CI run of commit 84bdcc0 gave the same
-figure for every row.
+unless the row names fewer; the CI runs of commits 84bdcc0 and 7661502
+gave the same figure for every row.
 Rows marked (schematic) read OTA1's schematic sub-blocks, because a bench
 cannot probe a device of the flat extraction. The common-mode loop benches
 break OTA1's two loops in ota1_open, the same extraction with both loops
@@ -294,10 +294,12 @@ short benches, and then the faults, two cores each. Its run of commit
 f497e39 in a clean clone with an empty HOME took 29.9 minutes (1794 s) on
 8 cores and 147 core-minutes of CPU time (user and system time of the
 whole process tree, from /usr/bin/time), about 100 of them the four mod_dc
-commands on one thread each. The last CI run, of commit 84bdcc0, the same
-way, took 31.8 minutes (1907 s) on 8 cores and 155 core-minutes, with the
-mod_dc commands at 25.6 to 27.2 minutes. On two cores that work needs at
-least 74 to 78 minutes, within the 120 minutes that CI allows; but the same deck's time has moved by a
+commands on one thread each. The same way, the run of commit 84bdcc0 took
+31.8 minutes (1907 s) on 8 cores and 155 core-minutes, and the last CI
+run, of commit 7661502, 36.3 minutes (2179 s) on 8 cores and 177
+core-minutes, with the mod_dc commands at 31.3 to 32.1 minutes. On two
+cores that work needs at least 74 to 89 minutes, within the 120 minutes
+that CI allows; but the same deck's time has moved by a
 factor of two from one run to another on this machine (25 and 51 minutes
 a mod_dc command), and with the mod_dc commands at the slower pace two
 cores would need at least 125 minutes (signoff/pending, ci_time). .ci/run prints its wall time on
